@@ -1,0 +1,273 @@
+# Tusra measurements: figures from simulated samples
+package require Tcl 8.6
+
+namespace eval measure {
+    variable full_scale 0.8
+    variable gain 4.0
+    variable step 0.4
+    variable thresholds {-0.25 -0.15 -0.05 0.05 0.15 0.25}
+}
+
+# input checks
+proc measure::numbers {name values {least 1}} {
+    if {[llength $values] < $least} {
+        error "$name: expected at least $least values, got [llength $values]"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$name: not a number: '$value'"
+        }
+    }
+    return $values
+}
+
+proc measure::pairs {name first second} {
+    numbers $name $first
+    numbers $name $second
+    if {[llength $first] != [llength $second]} {
+        error "$name: [llength $first] inputs against [llength $second] results"
+    }
+}
+
+# ideal sub-ADC and residue
+proc measure::ideal_code {vin} {
+    variable thresholds
+    set code 0
+    foreach threshold $thresholds {
+        if {$vin > $threshold} { incr code }
+    }
+    return $code
+}
+
+proc measure::ideal_residue {vin code} {
+    variable gain
+    variable step
+    return [expr {$gain * $vin - ($code - 3) * $step}]
+}
+
+# worst residue error at code centres, in mV
+proc measure::residue_error_mv {vins residues} {
+    pairs residue_error $vins $residues
+    set worst 0.0
+    foreach vin $vins residue $residues {
+        set error [expr {abs($residue - [ideal_residue $vin [ideal_code $vin]])}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [expr {1000.0 * $worst}]
+}
+
+# largest residue magnitude, in mV
+proc measure::peak_residue_mv {residues} {
+    numbers peak_residue $residues
+    set worst 0.0
+    foreach residue $residues {
+        if {abs($residue) > $worst} { set worst [expr {abs($residue)}] }
+    }
+    return [expr {1000.0 * $worst}]
+}
+
+# code from the thermometer bits, which must be a thermometer
+proc measure::thermometer_code {bits} {
+    numbers thermometer $bits 6
+    set code 0
+    set seen_low 0
+    foreach bit $bits {
+        if {$bit} {
+            if {$seen_low} { error "thermometer: bubble in '$bits'" }
+            incr code
+        } else {
+            set seen_low 1
+        }
+    }
+    return $code
+}
+
+# bisection step on one code edge: returns the new bracket {below above}
+proc measure::bisect {below above midpoint code_at_midpoint code_below} {
+    if {$code_at_midpoint == $code_below} {
+        return [list $midpoint $above]
+    }
+    return [list $below $midpoint]
+}
+
+# settling error against the stage's own settled value, % of full scale
+proc measure::settling_error_pct {fast settled} {
+    variable full_scale
+    pairs settling $fast $settled
+    set worst 0.0
+    foreach f $fast s $settled {
+        set error [expr {abs($f - $s)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [expr {100.0 * $worst / $full_scale}]
+}
+
+# static gain error from two inputs in each code, worst code, in %
+proc measure::gain_error_pct {vins residues} {
+    variable gain
+    pairs gain $vins $residues
+    if {[llength $vins] % 2} { error "gain: inputs must come in pairs" }
+    set worst 0.0
+    foreach {v1 v2} $vins {r1 r2} $residues {
+        if {$v1 == $v2} { error "gain: equal inputs $v1" }
+        if {[ideal_code $v1] != [ideal_code $v2]} { error "gain: $v1 and $v2 lie in different codes" }
+        set slope [expr {($r2 - $r1) / ($v2 - $v1)}]
+        set error [expr {abs($slope / $gain - 1.0)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [expr {100.0 * $worst}]
+}
+
+# amplitude of one DFT bin of a real sequence
+proc measure::bin_amplitude {samples bin} {
+    numbers dft $samples 4
+    set count [llength $samples]
+    if {$bin <= 0 || 2 * $bin >= $count} { error "dft: bin $bin outside 1 to [expr {$count / 2 - 1}]" }
+    set re 0.0
+    set im 0.0
+    set index 0
+    foreach x $samples {
+        set angle [expr {2.0 * acos(-1) * $bin * $index / $count}]
+        set re [expr {$re + $x * cos($angle)}]
+        set im [expr {$im - $x * sin($angle)}]
+        incr index
+    }
+    return [expr {2.0 * hypot($re, $im) / $count}]
+}
+
+# supply rejection referred to the input: worse of the two interleaved codes, in dB
+proc measure::rejection_db {supply_amplitude residues bin} {
+    variable gain
+    numbers rejection $residues 8
+    if {[llength $residues] % 2} { error "rejection: odd number of conversions" }
+    if {$supply_amplitude <= 0} { error "rejection: supply amplitude must be positive" }
+    set even {}
+    set odd {}
+    foreach {a b} $residues {
+        lappend even $a
+        lappend odd $b
+    }
+    set worst {}
+    foreach half [list $even $odd] {
+        set input [expr {[bin_amplitude $half $bin] / $gain}]
+        if {$input <= 0} { set input 1e-12 }
+        set db [expr {20.0 * log10($supply_amplitude / $input)}]
+        if {$worst eq {} || $db < $worst} { set worst $db }
+    }
+    return $worst
+}
+
+# phase margin from a loop gain: frequency, magnitude (dB) and phase (deg) lists
+proc measure::phase_margin_deg {freqs mags phases} {
+    pairs phase_margin $freqs $mags
+    pairs phase_margin $freqs $phases
+    if {[lindex $mags 0] <= 0} { error "phase_margin: loop gain below 0 dB at the lowest frequency" }
+    set unwrapped {}
+    set previous {}
+    set offset 0.0
+    foreach phase $phases {
+        if {$previous ne {}} {
+            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
+            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
+        }
+        set previous [expr {$phase + $offset}]
+        lappend unwrapped $previous
+    }
+    set start [lindex $unwrapped 0]
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set m0 [lindex $mags [expr {$i - 1}]]
+        set m1 [lindex $mags $i]
+        if {$m0 > 0 && $m1 <= 0} {
+            set fraction [expr {$m0 / ($m0 - $m1)}]
+            set p0 [lindex $unwrapped [expr {$i - 1}]]
+            set p1 [lindex $unwrapped $i]
+            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+            return [expr {180.0 - abs($start - $phase)}]
+        }
+    }
+    error "phase_margin: no unity-gain crossing"
+}
+
+# cycles until every later residue stays within the tolerance of the final one
+proc measure::settled_after {residues tolerance} {
+    numbers startup $residues 2
+    set final [lindex $residues end]
+    set count [llength $residues]
+    set last_out -1
+    for {set i 0} {$i < $count} {incr i} {
+        if {abs([lindex $residues $i] - $final) > $tolerance} { set last_out $i }
+    }
+    return [expr {$last_out + 1}]
+}
+
+# worst threshold error over the comparators, in mV
+proc measure::threshold_error_mv {measured} {
+    variable thresholds
+    numbers thresholds $measured 6
+    if {[llength $measured] != 6} { error "thresholds: expected six, got [llength $measured]" }
+    set worst 0.0
+    foreach value $measured ideal $thresholds {
+        set error [expr {abs($value - $ideal)}]
+        if {$error > $worst} { set worst $error }
+    }
+    return [expr {1000.0 * $worst}]
+}
+
+# "name = value" lines of an ngspice log
+proc measure::read_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            dict set values [string tolower $name] $value
+        }
+    }
+    return $values
+}
+
+proc measure::value {values name} {
+    if {![dict exists $values $name]} { error "missing value '$name'" }
+    set value [dict get $values $name]
+    numbers $name [list $value]
+    return $value
+}
+
+# a bench's log, which must exist
+proc measure::read_log {path} {
+    if {![file readable $path]} { error "cannot read $path" }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# the numbers after "keyword label" on its one line
+proc measure::fields {text keyword label count} {
+    set found {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $keyword && [lindex $words 1] eq $label} {
+            if {[llength $found]} { error "$keyword $label: more than one line" }
+            set found [lrange $words 2 end]
+            if {[llength $found] != $count} { error "$keyword $label: expected $count numbers, got '$found'" }
+            numbers "$keyword $label" $found
+        }
+    }
+    if {![llength $found]} { error "$keyword $label: no line" }
+    return $found
+}
+
+# the numbers after "keyword" on every line that starts with it, in order
+proc measure::rows {text keyword count} {
+    set rows {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $keyword} {
+            set row [lrange $words 1 end]
+            if {[llength $row] != $count} { error "$keyword: expected $count numbers, got '$row'" }
+            numbers $keyword $row
+            lappend rows $row
+        }
+    }
+    if {![llength $rows]} { error "$keyword: no line" }
+    return $rows
+}

@@ -1,0 +1,124 @@
+# Tusra benches: conversions of the whole stage in one transient
+package require Tcl 8.6
+
+namespace eval stage {
+    variable period 50e-9
+    variable tracking 25e-9
+    variable vcm 0.56
+}
+
+proc stage::ns {seconds} { format %.4gn [expr {$seconds * 1e9}] }
+
+# clk falls at the start of each conversion
+proc stage::sample_time {index} {
+    variable period
+    variable tracking
+    expr {$tracking + $index * $period}
+}
+
+proc stage::clock_source {} {
+    variable period
+    variable tracking
+    set low [expr {$period - $tracking - 100e-12}]
+    return "Vclk clk_source 0 pulse({vdig} 0 [ns $tracking] 100p 100p [ns $low] [ns $period])"
+}
+
+# clock period and tracking time of the following decks
+proc stage::clocking {period tracking} {
+    set ::stage::period $period
+    set ::stage::tracking $tracking
+}
+
+# each new input arrives in the previous charge transfer, while the input switches are open
+proc stage::input_sources {vins} {
+    variable vcm
+    variable period
+    set plus [list 0 [expr {$vcm + [lindex $vins 0] / 2.0}]]
+    set minus [list 0 [expr {$vcm - [lindex $vins 0] / 2.0}]]
+    for {set index 1} {$index < [llength $vins]} {incr index} {
+        set change [expr {[sample_time $index] - $period + 10e-9}]
+        set vin [lindex $vins $index]
+        set previous [lindex $vins [expr {$index - 1}]]
+        foreach {time value} [list $change $previous [expr {$change + 100e-12}] $vin] {
+            lappend plus [ns $time] [expr {$vcm + $value / 2.0}]
+            lappend minus [ns $time] [expr {$vcm - $value / 2.0}]
+        }
+    }
+    return "Vinp inp_source 0 pwl([join $plus])\nVinn inn_source 0 pwl([join $minus])"
+}
+
+# residue held on the next stage, bits during charge transfer, average supply currents
+proc stage::measures {count first_counted} {
+    variable period
+    variable tracking
+    set lines {}
+    for {set index 0} {$index < $count} {incr index} {
+        set start [sample_time $index]
+        set read [ns [expr {$start + $period - $tracking + 10e-9}]]
+        set decided [ns [expr {$start + 15e-9}]]
+        lappend lines "meas tran residue$index find v(loadp,loadn) at=$read"
+        set echo "echo \"conversion $index \$&residue$index"
+        for {set bit 0} {$bit < 6} {incr bit} {
+            lappend lines "meas tran bit${bit}_$index find v(d$bit) at=$decided"
+            append echo " \$&bit${bit}_$index"
+        }
+        lappend lines "$echo\""
+    }
+    set from [ns [sample_time $first_counted]]
+    set to [ns [sample_time $count]]
+    foreach source {vdda vddd vrefp_source vrefm_source vcm_source} {
+        lappend lines "meas tran current_$source avg i($source) from=$from to=$to"
+        lappend lines "echo \"supply $source \$&current_$source\""
+    }
+    return [join $lines \n]
+}
+
+# whole deck for a list of differential inputs
+proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdig}"}} {
+    set count [llength $vins]
+    set stop [ns [expr {[sample_time $count] + 1e-9}]]
+    return [join [list \
+        "* $title" \
+        [spice::preamble] \
+        $supplies \
+        [clock_source] \
+        [input_sources $vins] \
+        ".option method=gear reltol=1e-4" \
+        ".control" \
+        "set num_threads=1" \
+        "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp_source) i(vrefm_source) i(vcm_source)" \
+        "tran 20p $stop 0 200p" \
+        [measures $count $first_counted] \
+        ".endc" \
+        ".end"] \n]
+}
+
+# conversions as {vin residue code}, bits checked as a thermometer
+proc stage::results {log vins} {
+    set rows {}
+    foreach row [spice::conversions $log] {
+        set index [lindex $row 0]
+        if {$index >= [llength $vins]} { error "conversion $index beyond the inputs" }
+        set bits {}
+        foreach level [lrange $row 2 7] { lappend bits [expr {$level > $::env(SIGNOFF_VDIG) / 2.0}] }
+        lappend rows [list [lindex $vins $index] [lindex $row 1] [measure::thermometer_code $bits]]
+    }
+    if {[llength $rows] != [llength $vins]} { error "[llength $rows] conversions for [llength $vins] inputs" }
+    return $rows
+}
+
+# average power of all supplies and references, in mW
+proc stage::power_mw {log} {
+    array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp_source 0.96 vrefm_source 0.16 vcm_source 0.56]
+    set total 0.0
+    set found 0
+    foreach line [split $log \n] {
+        if {[regexp {^supply\s+(\S+)\s+(\S+)$} [string trim $line] -> source current]} {
+            measure::numbers $source [list $current]
+            set total [expr {$total - $current * $volts($source)}]
+            incr found
+        }
+    }
+    if {$found != 5} { error "power: $found of 5 supply currents found" }
+    return [expr {1000.0 * $total}]
+}

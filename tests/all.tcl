@@ -1,0 +1,14 @@
+# Runs every test file and fails on any failed test
+package require tcltest
+tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
+tcltest::configure {*}$argv
+set passed 0
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::passed $numTests(Passed)
+    incr ::failed $numTests(Failed)
+}
+tcltest::runAllTests
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

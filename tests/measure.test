@@ -1,0 +1,183 @@
+# Tests of the measurement procedures
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# residue
+test residue-1 {ideal residue at every code centre is zero} -body {
+    set result {}
+    foreach vin {-0.3 -0.2 -0.1 0 0.1 0.2 0.3} {
+        lappend result [measure::ideal_residue $vin [measure::ideal_code $vin]]
+    }
+    expr {[measure::peak_residue_mv $result] < 1e-9}
+} -result 1
+test residue-2 {a code edge gives the residue its full swing with the right sign} -body {
+    list [expr {round([measure::ideal_residue 0.0499 3] * 1000)}] [expr {round([measure::ideal_residue 0.0501 4] * 1000)}]
+} -result {200 -200}
+test residue-3 {error of a residue that is off by 12 mV at one centre} -body {
+    measure::residue_error_mv {-0.3 0 0.3} {0.0 0.012 0.0}
+} -match glob -result 12.0*
+test residue-4 {the worst error is found in either order} -body {
+    list [measure::residue_error_mv {0 0.1} {0.005 -0.009}] [measure::residue_error_mv {0.1 0} {-0.009 0.005}]
+} -match glob -result {9.0* 9.0*}
+test residue-5 {a residue with doubled gain is caught} -body {
+    expr {[measure::residue_error_mv {0.02} {0.16}] > 70}
+} -result 1
+test residue-6 {peak residue keeps the larger magnitude of either sign} -body {
+    list [measure::peak_residue_mv {0.1 -0.23 0.2}] [measure::peak_residue_mv {-0.2 0.23 0.1}]
+} -match glob -result {230.0* 230.0*}
+test residue-7 {garbled residue fails} -body {
+    measure::residue_error_mv {0 0.1} {0.0 nan}
+} -returnCodes error -match glob -result {*not a number*}
+test residue-8 {missing residue fails} -body {
+    measure::residue_error_mv {0 0.1} {0.0}
+} -returnCodes error -match glob -result {*inputs against*}
+
+# thermometer and search
+test code-1 {thermometer code counts the high bits} -body {
+    list [measure::thermometer_code {1 1 1 0 0 0}] [measure::thermometer_code {0 0 0 0 0 0}] [measure::thermometer_code {1 1 1 1 1 1}]
+} -result {3 0 6}
+test code-2 {a bubble fails} -body {
+    measure::thermometer_code {1 0 1 0 0 0}
+} -returnCodes error -match glob -result {*bubble*}
+test code-3 {bisection keeps the edge inside the bracket on both sides} -body {
+    list [measure::bisect 0.0 0.1 0.05 3 3] [measure::bisect 0.0 0.1 0.05 4 3]
+} -result {{0.05 0.1} {0.0 0.05}}
+
+# settling
+test settling-1 {a 0.4 mV miss on the 0.8 V range is 0.05 %} -body {
+    measure::settling_error_pct {0.3896} {0.39}
+} -match glob -result 0.05*
+test settling-2 {worst of both polarities in either order} -body {
+    list [measure::settling_error_pct {0.3898 -0.3892} {0.39 -0.39}] [measure::settling_error_pct {-0.3892 0.3898} {-0.39 0.39}]
+} -match glob -result {0.1* 0.1*}
+test settling-3 {missing settled value fails} -body {
+    measure::settling_error_pct {0.39 -0.39} {0.39}
+} -returnCodes error -match glob -result {*inputs against*}
+
+# gain
+test gain-1 {slope of 3.98 is 0.5 % low} -body {
+    measure::gain_error_pct {-0.02 0.02} [list [expr {-0.02 * 3.98}] [expr {0.02 * 3.98}]]
+} -match glob -result 0.5*
+test gain-2 {a halved gain is caught as 50 %} -body {
+    measure::gain_error_pct {-0.02 0.02} {-0.04 0.04}
+} -match glob -result 50.0*
+test gain-3 {an inverted residue is caught} -body {
+    expr {[measure::gain_error_pct {-0.02 0.02} {0.08 -0.08}] > 100}
+} -result 1
+test gain-4 {worst code in either order} -body {
+    set a [measure::gain_error_pct {-0.02 0.02 0.08 0.12} {-0.0796 0.0796 -0.08 0.08}]
+    set b [measure::gain_error_pct {0.08 0.12 -0.02 0.02} {-0.08 0.08 -0.0796 0.0796}]
+    list [expr {round($a * 100)}] [expr {round($b * 100)}]
+} -result {50 50}
+test gain-5 {two inputs in different codes fail} -body {
+    measure::gain_error_pct {0.04 0.06} {0.16 -0.16}
+} -returnCodes error -match glob -result {*different codes*}
+
+# spectrum and rejection
+proc tone {count bin amplitude {offset 0.0}} {
+    set samples {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend samples [expr {$offset + $amplitude * sin(2 * acos(-1) * $bin * $n / $count + 0.3)}]
+    }
+    return $samples
+}
+test dft-1 {amplitude of a tone in its bin, offset ignored} -body {
+    expr {round([measure::bin_amplitude [tone 32 4 0.002 0.39] 4] * 1e6)}
+} -result 2000
+test dft-2 {nothing in another bin} -body {
+    expr {[measure::bin_amplitude [tone 32 4 0.002] 5] < 1e-9}
+} -result 1
+test rejection-1 {5 mV on the supply and 25 uV at the input is 46.02 dB} -body {
+    set even [tone 32 4 [expr {4 * 25e-6}] -0.3]
+    set odd [tone 32 4 [expr {4 * 10e-6}] 0.3]
+    set mixed {}
+    foreach a $even b $odd { lappend mixed $a $b }
+    format %.2f [measure::rejection_db 0.005 $mixed 4]
+} -result 46.02
+test rejection-2 {the worse code is kept in either order} -body {
+    set loud [tone 32 4 [expr {4 * 25e-6}]]
+    set quiet [tone 32 4 [expr {4 * 10e-6}]]
+    set first {}
+    set second {}
+    foreach a $loud b $quiet { lappend first $a $b; lappend second $b $a }
+    list [format %.1f [measure::rejection_db 0.005 $first 4]] [format %.1f [measure::rejection_db 0.005 $second 4]]
+} -result {46.0 46.0}
+test rejection-3 {a garbled conversion fails} -body {
+    measure::rejection_db 0.005 [lreplace [tone 64 8 0.001] 3 3 x] 4
+} -returnCodes error -match glob -result {*not a number*}
+
+# phase margin
+proc two_pole {gain p1 p2} {
+    set freqs {}
+    set mags {}
+    set phases {}
+    for {set k 0} {$k <= 120} {incr k} {
+        set f [expr {1e3 * pow(10, $k / 15.0)}]
+        set mag [expr {$gain / sqrt((1 + pow($f / $p1, 2)) * (1 + pow($f / $p2, 2)))}]
+        lappend freqs $f
+        lappend mags [expr {20 * log10($mag)}]
+        lappend phases [expr {-(atan($f / $p1) + atan($f / $p2)) * 180 / acos(-1)}]
+    }
+    list $freqs $mags $phases
+}
+test pm-1 {poles at 100 kHz and 100 MHz with a gain of 1000 give 51.8 degrees} -body {
+    lassign [two_pole 1000 1e5 1e8] f m p
+    expr {abs([measure::phase_margin_deg $f $m $p] - 51.8) < 1.0}
+} -result 1
+test pm-2 {phase given as 180 at DC (inverting probe) reads the same} -body {
+    lassign [two_pole 1000 1e5 1e8] f m p
+    set shifted {}
+    foreach x $p { lappend shifted [expr {$x + 180}] }
+    expr {abs([measure::phase_margin_deg $f $m $shifted] - [measure::phase_margin_deg $f $m $p]) < 0.01}
+} -result 1
+test pm-3 {a loop below 0 dB fails} -body {
+    measure::phase_margin_deg {1 10} {-3 -10} {0 -10}
+} -returnCodes error -match glob -result {*below 0 dB*}
+test pm-4 {no crossing fails} -body {
+    measure::phase_margin_deg {1 10} {30 20} {0 -10}
+} -returnCodes error -match glob -result {*no unity-gain crossing*}
+
+# start-up and thresholds
+test startup-1 {cycles until the residue stays settled} -body {
+    measure::settled_after {0 0.1 0.38 0.3899 0.39 0.39} 0.0004
+} -result 3
+test startup-2 {a late excursion counts} -body {
+    measure::settled_after {0.39 0.39 0.2 0.39 0.39} 0.0004
+} -result 3
+test thresholds-1 {worst threshold error in mV, either sign} -body {
+    list [measure::threshold_error_mv {-0.25 -0.15 -0.05 0.05 0.15 0.262}] [measure::threshold_error_mv {-0.262 -0.15 -0.05 0.05 0.15 0.25}]
+} -match glob -result {12.0* 12.0*}
+test thresholds-2 {five thresholds fail} -body {
+    measure::threshold_error_mv {-0.25 -0.15 -0.05 0.05 0.15}
+} -returnCodes error -match glob -result {*at least 6*}
+
+# log values
+test values-1 {reads name = value lines} -body {
+    set values [measure::read_values "x = 1.5e-3\nnoise\nbeta_ratio = 2.1\n"]
+    list [measure::value $values x] [measure::value $values beta_ratio]
+} -result {1.5e-3 2.1}
+test values-2 {a missing value fails} -body {
+    measure::value [measure::read_values "x = 1\n"] y
+} -returnCodes error -match glob -result {*missing value*}
+
+# log lines
+test fields-1 {numbers after a keyword and a label} -body {
+    measure::fields "x\nsettling plus 0.3899 0.39\nsettling minus -0.38 -0.39\n" settling minus 2
+} -result {-0.38 -0.39}
+test fields-2 {a missing line fails} -body {
+    measure::fields "settling plus 0.3899 0.39\n" settling minus 2
+} -returnCodes error -match glob -result {*no line*}
+test fields-3 {a short or garbled line fails} -body {
+    list [catch {measure::fields "settling plus 0.39\n" settling plus 2}] [catch {measure::fields "settling plus 0.39 abc\n" settling plus 2}]
+} -result {1 1}
+test rows-1 {every line of a keyword in order} -body {
+    measure::rows "conversion 0 0.1\nfoo\nconversion 1 0.2\n" conversion 2
+} -result {{0 0.1} {1 0.2}}
+test log-1 {a missing log fails} -body {
+    measure::read_log /nonexistent/run.log
+} -returnCodes error -match glob -result {*cannot read*}
+
+cleanupTests
