@@ -2,9 +2,10 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
+if {[llength $argv]} { stage::input_offset [lindex $argv 0] }
 
 # 250 ns cycles leave 220 ns for charge transfer
-stage::clocking 250e-9 25e-9
+stage::clocking {250e-9}
 
 set vins {0.0 0.0}
 foreach centre {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3} {

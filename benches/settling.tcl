@@ -1,15 +1,18 @@
-# settling: worst difference between fast and settled conversions, % of full scale
+# settling: full-scale residue steps at 20 MS/s against the same inputs with a 500 ns charge transfer
 source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts spice.tcl]
+source [file join [file dirname [info script]] .. scripts stage.tcl]
+if {[llength $argv]} { stage::input_offset [lindex $argv 0] }
 
-set log [measure::read_log run.log]
-set fast {}
-set settled {}
-foreach polarity {plus minus} {
-    lassign [measure::fields $log settling $polarity 2] f s
-    lappend fast $f
-    lappend settled $s
-}
-foreach f $fast s $settled {
-    if {abs($s) < 0.3} { error "settled residue $s V is not a full-scale step" }
+# six 50 ns cycles, then two with 525 ns of charge transfer
+stage::clocking {50e-9 50e-9 50e-9 50e-9 50e-9 50e-9 550e-9 550e-9}
+set vins {0.0 0.0 0.3975 -0.3975 0.3975 -0.3975 0.3975 -0.3975}
+set log [spice::run settling [stage::conversion_deck "settling, residue +-0.39 V" $vins 2]]
+set rows [stage::results $log $vins]
+
+set fast [list [lindex $rows 4 1] [lindex $rows 5 1]]
+set settled [list [lindex $rows 6 1] [lindex $rows 7 1]]
+foreach value $settled {
+    if {abs($value) < 0.3} { error "settled residue $value V is not a full-scale step" }
 }
 puts [format "error_pct = %.5f" [measure::settling_error_pct $fast $settled]]

@@ -1,47 +1,59 @@
 * tusra_ota: NMOS-input telescopic cascode OTA with switched-capacitor CMFB
 
 * Amplifier core and bias. cmfb is the load gate line, cmref its replica level.
+* The kit's MOS model gives a current per micron that depends on finger width,
+* so devices that are ratioed against each other share one finger width and
+* scale by ng only.
 .subckt tusra_ota_core vdda vssa ibias vxp vxn outp outn cmfb cmref
 
 * bias diode and mirrors
 XMB0 ibias ibias vdda vdda sg13_lv_pmos w=4u l=1u
 XMB1 vbn ibias vdda vdda sg13_lv_pmos w=4u l=1u
 XMB2 vcasn ibias vdda vdda sg13_lv_pmos w=2u l=1u
-XMB3 vbn vbn vssa vssa sg13_lv_nmos w=8u l=0.8u ng=2
-XMB4 vcasp vbn vssa vssa sg13_lv_nmos w=4u l=0.8u ng=1
-XMB5 cmref vbn vssa vssa sg13_lv_nmos w=8u l=0.8u ng=2
 
-* NMOS cascode bias rides on the tail node, so the input pair keeps its
-* drain-source voltage (10 uA through the resistor) wherever vx sits.
-XMB6 vcasn vcasn nshift vssa sg13_lv_nmos w=4u l=0.3u
-XRB1 nshift tail vssa rppd w=0.5u l=21u
+* NMOS cascode bias rides on the tail node: the replica's Vgs plus 10 uA in
+* the resistor leave the input pair 0.18 to 0.21 V wherever vx sits.
+XMB6 vcasn vcasn nshift vssa sg13_lv_nmos w=1u l=0.5u
+XRB1 nshift tail vssa rppd w=0.5u l=10u
 
-* PMOS cascode bias, 0.16 V across each load
-XRB2 vdda pshift vssa rppd w=0.5u l=30u
-XMB7 vcasp vcasp pshift vdda sg13_lv_pmos w=8u l=0.4u
+* Tail reference. XMB11 copies XMB6, so XMB3 sits at about the tail's own
+* drain voltage and the mirror holds its ratio even when the tail drops into
+* triode (0.03 V at ss_cold with vx at 0.48 V).
+XMB3 vbnr vbn vssa vssa sg13_lv_nmos w=20u l=0.5u ng=2
+XMB11 vbn vcasn vbnr vssa sg13_lv_nmos w=2u l=0.5u ng=2
 
-* load replica for the CMFB reference level
-XMB8 cmrefs cmref vdda vdda sg13_lv_pmos w=16u l=0.5u ng=2
-XMB9 cmref vcasp cmrefs vdda sg13_lv_pmos w=16u l=0.4u ng=2
+* PMOS cascode bias, 0.19 V across each load
+XMB4 vcaspn vbn vssa vssa sg13_lv_nmos w=10u l=0.5u
+XMB13 vcasp vcasn vcaspn vssa sg13_lv_nmos w=1u l=0.5u
+XRB2 vdda pshift vssa rppd w=0.5u l=37u
+XMB7 vcasp vcasp pshift vdda sg13_lv_pmos w=8u l=0.5u
 
-* tail, 190 uA
-XM0 tail vbn vssa vssa sg13_lv_nmos w=76u l=0.8u ng=19
+* load replica for the CMFB reference level, at the loads' current density
+XMB5 cmrefn vbn vssa vssa sg13_lv_nmos w=20u l=0.5u ng=2
+XMB10 cmref vcasn cmrefn vssa sg13_lv_nmos w=2u l=0.5u ng=2
+XMB8 cmrefs cmref vdda vdda sg13_lv_pmos w=40u l=0.5u ng=4
+XMB9 cmref vcasp cmrefs vdda sg13_lv_pmos w=16u l=0.5u ng=2
 
-* input pair, wide for Vgs below 0.4 V at ss_cold
-XM1 drainp vxp tail vssa sg13_lv_nmos w=100u l=0.4u ng=10
-XM2 drainn vxn tail vssa sg13_lv_nmos w=100u l=0.4u ng=10
+* tail, 340 uA; wide so that its drain may sit low
+XM0 tail vbn vssa vssa sg13_lv_nmos w=340u l=0.5u ng=34
 
-* NMOS cascodes
-XM3 outp vcasn drainp vssa sg13_lv_nmos w=36u l=0.3u ng=9
-XM4 outn vcasn drainn vssa sg13_lv_nmos w=36u l=0.3u ng=9
+* Input pair, kept narrow: its drain follows the output through the
+* cascode's finite gain, so Cgd appears about ten times over at vx.
+XM1 drainp vxp tail vssa sg13_lv_nmos w=30u l=0.4u ng=6
+XM2 drainn vxn tail vssa sg13_lv_nmos w=30u l=0.4u ng=6
+
+* NMOS cascodes. Longer ones gain little more and pull the pole at the
+* input pair's drain down into the loop's phase margin.
+XM3 outp vcasn drainp vssa sg13_lv_nmos w=100u l=1u ng=20
+XM4 outn vcasn drainn vssa sg13_lv_nmos w=100u l=1u ng=20
 
 * PMOS cascodes
-XM5 outp vcasp loadp vdda sg13_lv_pmos w=72u l=0.4u ng=9
-XM6 outn vcasp loadn vdda sg13_lv_pmos w=72u l=0.4u ng=9
+XM5 outp vcasp loadp vdda sg13_lv_pmos w=96u l=0.5u ng=12
+XM6 outn vcasp loadn vdda sg13_lv_pmos w=96u l=0.5u ng=12
 
-* loads, gates driven by the CMFB
-XM7 loadp cmfb vdda vdda sg13_lv_pmos w=72u l=0.5u ng=9
-XM8 loadn cmfb vdda vdda sg13_lv_pmos w=72u l=0.5u ng=9
+* loads in weak inversion, gates driven by the CMFB
+XM7 loadp cmfb vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30
+XM8 loadn cmfb vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30
 .ends tusra_ota_core
 
 * Switched-capacitor CMFB and the phi1 output short

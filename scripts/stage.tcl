@@ -2,46 +2,74 @@
 package require Tcl 8.6
 
 namespace eval stage {
-    variable period 50e-9
     variable tracking 25e-9
+    variable periods {}
+    variable period 50e-9
     variable vcm 0.56
+    variable input_cm 0.0
 }
 
-proc stage::ns {seconds} { format %.4gn [expr {$seconds * 1e9}] }
+proc stage::ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
+proc stage::volts {value} { format %.7g $value }
 
-# clk falls at the start of each conversion
-proc stage::sample_time {index} {
-    variable period
-    variable tracking
-    expr {$tracking + $index * $period}
-}
-
-proc stage::clock_source {} {
-    variable period
-    variable tracking
-    set low [expr {$period - $tracking - 100e-12}]
-    return "Vclk clk_source 0 pulse({vdig} 0 [ns $tracking] 100p 100p [ns $low] [ns $period])"
-}
-
-# clock period and tracking time of the following decks
-proc stage::clocking {period tracking} {
-    set ::stage::period $period
+# clock period of every conversion (the last one repeats), clk high while tracking
+proc stage::clocking {periods {tracking 25e-9}} {
+    foreach value $periods {
+        if {$value <= $tracking + 5e-9} { error "clock period $value too short for $tracking of tracking" }
+    }
+    set ::stage::periods $periods
     set ::stage::tracking $tracking
 }
 
-# each new input arrives in the previous charge transfer, while the input switches are open
+# input common mode against vcm
+proc stage::input_offset {offset} {
+    set ::stage::input_cm $offset
+}
+
+proc stage::period_of {index} {
+    variable periods
+    variable period
+    if {![llength $periods]} { return $period }
+    if {$index >= [llength $periods]} { return [lindex $periods end] }
+    return [lindex $periods $index]
+}
+
+# clk falls at the start of each conversion
+proc stage::sample_time {index} {
+    variable tracking
+    set time $tracking
+    for {set k 0} {$k < $index} {incr k} {
+        set time [expr {$time + [period_of $k]}]
+    }
+    return $time
+}
+
+proc stage::clock_source {count} {
+    variable tracking
+    set points [list 0 {{vdig}}]
+    for {set index 0} {$index < $count} {incr index} {
+        set fall [sample_time $index]
+        set rise [sample_time [expr {$index + 1}]]
+        lappend points [ns $fall] {{vdig}} [ns [expr {$fall + 100e-12}]] 0
+        lappend points [ns [expr {$rise - $tracking}]] 0 [ns [expr {$rise - $tracking + 100e-12}]] {{vdig}}
+    }
+    return "Vclk clk_source 0 pwl([join $points])"
+}
+
+# each new input arrives 10 ns into the previous charge transfer, while the input switches are open
 proc stage::input_sources {vins} {
     variable vcm
-    variable period
-    set plus [list 0 [expr {$vcm + [lindex $vins 0] / 2.0}]]
-    set minus [list 0 [expr {$vcm - [lindex $vins 0] / 2.0}]]
+    variable input_cm
+    set centre [expr {$vcm + $input_cm}]
+    set plus [list 0 [volts [expr {$centre + [lindex $vins 0] / 2.0}]]]
+    set minus [list 0 [volts [expr {$centre - [lindex $vins 0] / 2.0}]]]
     for {set index 1} {$index < [llength $vins]} {incr index} {
-        set change [expr {[sample_time $index] - $period + 10e-9}]
+        set change [expr {[sample_time [expr {$index - 1}]] + 10e-9}]
         set vin [lindex $vins $index]
         set previous [lindex $vins [expr {$index - 1}]]
         foreach {time value} [list $change $previous [expr {$change + 100e-12}] $vin] {
-            lappend plus [ns $time] [expr {$vcm + $value / 2.0}]
-            lappend minus [ns $time] [expr {$vcm - $value / 2.0}]
+            lappend plus [ns $time] [volts [expr {$centre + $value / 2.0}]]
+            lappend minus [ns $time] [volts [expr {$centre - $value / 2.0}]]
         }
     }
     return "Vinp inp_source 0 pwl([join $plus])\nVinn inn_source 0 pwl([join $minus])"
@@ -49,14 +77,14 @@ proc stage::input_sources {vins} {
 
 # residue held on the next stage, bits during charge transfer, average supply currents
 proc stage::measures {count first_counted} {
-    variable period
     variable tracking
-    set lines {}
+    set lines [list "let held = v(loadp) - v(loadn)"]
     for {set index 0} {$index < $count} {incr index} {
         set start [sample_time $index]
-        set read [ns [expr {$start + $period - $tracking + 10e-9}]]
+        set end [sample_time [expr {$index + 1}]]
+        set read [ns [expr {$end - $tracking + 10e-9}]]
         set decided [ns [expr {$start + 15e-9}]]
-        lappend lines "meas tran residue$index find v(loadp,loadn) at=$read"
+        lappend lines "meas tran residue$index find held at=$read"
         set echo "echo \"conversion $index \$&residue$index"
         for {set bit 0} {$bit < 6} {incr bit} {
             lappend lines "meas tran bit${bit}_$index find v(d$bit) at=$decided"
@@ -66,7 +94,7 @@ proc stage::measures {count first_counted} {
     }
     set from [ns [sample_time $first_counted]]
     set to [ns [sample_time $count]]
-    foreach source {vdda vddd vrefp_source vrefm_source vcm_source} {
+    foreach source {vdda vddd vrefp vrefm vcm} {
         lappend lines "meas tran current_$source avg i($source) from=$from to=$to"
         lappend lines "echo \"supply $source \$&current_$source\""
     }
@@ -81,12 +109,12 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         "* $title" \
         [spice::preamble] \
         $supplies \
-        [clock_source] \
+        [clock_source $count] \
         [input_sources $vins] \
         ".option method=gear reltol=1e-4" \
         ".control" \
         "set num_threads=1" \
-        "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp_source) i(vrefm_source) i(vcm_source)" \
+        "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm)" \
         "tran 20p $stop 0 200p" \
         [measures $count $first_counted] \
         ".endc" \
@@ -109,7 +137,7 @@ proc stage::results {log vins} {
 
 # average power of all supplies and references, in mW
 proc stage::power_mw {log} {
-    array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp_source 0.96 vrefm_source 0.16 vcm_source 0.56]
+    array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp 0.96 vrefm 0.16 vcm 0.56]
     set total 0.0
     set found 0
     foreach line [split $log \n] {

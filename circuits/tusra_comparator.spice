@@ -1,0 +1,49 @@
+* tusra_comparator
+.subckt tusra_comparator vddd vssd inp inn refp refn phi1e phi1e_b phi1 phi1_b strobe strobe_b d
+
+* top-plate bias, about 0.6 of vddd
+XR1 vddd top_bias vssd rhigh w=0.5u l=58u
+XR2 top_bias vssd vssd rhigh w=0.5u l=88u
+XC1 top_bias vssd cap_cmim w=14u l=14u
+
+* sampling capacitors, top plates on the latch inputs
+XC2 bottom_p top_p cap_cmim w=6.27u l=6.27u
+XC3 bottom_n top_n cap_cmim w=6.27u l=6.27u
+
+* top-plate switches: the sample is taken when phi1e falls
+XM1 top_p phi1e top_bias vssd sg13_lv_nmos w=1u l=0.13u
+XM2 top_p phi1e_b top_bias vddd sg13_lv_pmos w=2u l=0.13u
+XM3 top_n phi1e top_bias vssd sg13_lv_nmos w=1u l=0.13u
+XM4 top_n phi1e_b top_bias vddd sg13_lv_pmos w=2u l=0.13u
+
+* Input gates are wide because inp and inn sit at mid-rail, where both
+* devices are close to threshold at ss_cold and 1.08 V.
+XM5 bottom_p phi1 inp vssd sg13_lv_nmos w=12u l=0.13u ng=4
+XM6 bottom_p phi1_b inp vddd sg13_lv_pmos w=12u l=0.13u ng=4
+XM7 bottom_n phi1 inn vssd sg13_lv_nmos w=12u l=0.13u ng=4
+XM8 bottom_n phi1_b inn vddd sg13_lv_pmos w=12u l=0.13u ng=4
+
+* tap gates
+XM9 bottom_p phi1_b refp vssd sg13_lv_nmos w=8u l=0.13u ng=2
+XM10 bottom_p phi1 refp vddd sg13_lv_pmos w=8u l=0.13u ng=2
+XM11 bottom_n phi1_b refn vssd sg13_lv_nmos w=8u l=0.13u ng=2
+XM12 bottom_n phi1 refn vddd sg13_lv_pmos w=8u l=0.13u ng=2
+
+* StrongARM latch
+XM13 tail strobe vssd vssd sg13_lv_nmos w=4u l=0.13u
+XM14 drain_p top_p tail vssd sg13_lv_nmos w=6u l=0.3u
+XM15 drain_n top_n tail vssd sg13_lv_nmos w=6u l=0.3u
+XM16 out_p out_n drain_p vssd sg13_lv_nmos w=2u l=0.13u
+XM17 out_n out_p drain_n vssd sg13_lv_nmos w=2u l=0.13u
+XM18 out_p out_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+XM19 out_n out_p vddd vddd sg13_lv_pmos w=2u l=0.13u
+XM20 out_p strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
+XM21 out_n strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
+XM22 drain_p strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
+XM23 drain_n strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
+
+* SR latch, forced to d = 0 while phi1 is high
+X1 decision out_n decision_n vddd vddd vssd sg13g2_nand3_1
+X2 decision_n out_p decision phi1_b vddd vssd sg13g2_nand3_1
+X3 d decision_n vddd vssd sg13g2_inv_2
+.ends

@@ -1,0 +1,31 @@
+* tusra_follower_n
+.subckt tusra_follower_n vdda vssa ibias vx out vg phi1 phi1_b
+
+* battery capacitor and gate switch
+XCB gate vx cap_cmim w=25.77u l=25.77u
+XMSN gate phi1 vg vssa sg13_lv_nmos w=0.5u l=0.13u
+XMSP gate phi1_b vg vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* input device
+* XM1 sits in an isolated p-well (nBuLay) tied to out. With its body on vssa
+* the body effect alone holds the gain near 0.87.
+XM1 shunt gate out out sg13_lv_nmos w=24u l=0.3u ng=6
+
+* shunt device
+XM2 out shunt vssa vssa sg13_lv_nmos w=24u l=0.13u ng=8
+
+* cascoded source, 100 uA
+XMSRC src ibf vdda vdda sg13_lv_pmos w=20u l=1u ng=4
+XMSRCC shunt pcas src vdda sg13_lv_pmos w=40u l=0.3u ng=8
+
+* cascode bias
+XMB1 nbias ibf vdda vdda sg13_lv_pmos w=1u l=1u
+XMB1D nbias nbias vssa vssa sg13_lv_nmos w=1u l=1u
+XMB2 pcas nbias vssa vssa sg13_lv_nmos w=1u l=1u
+XMB2D pcas pcas vdda vdda sg13_lv_pmos w=1u l=3u
+
+* ibias filter referred to vdda
+XRF ibias ibf vssa rhigh w=0.5u l=92u
+XMCF vdda ibf vdda vdda sg13_lv_pmos w=16u l=16u
+XMSU ibias ibias ibf vdda sg13_lv_pmos w=1u l=0.5u
+.ends
