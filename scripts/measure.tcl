@@ -173,7 +173,8 @@ proc measure::phase_margin_deg {freqs mags phases} {
         set previous [expr {$phase + $offset}]
         lappend unwrapped $previous
     }
-    set start [lindex $unwrapped 0]
+    # reference: the nearest multiple of 180 degrees to the low-frequency phase
+    set start [expr {180.0 * round([lindex $unwrapped 0] / 180.0)}]
     for {set i 1} {$i < [llength $freqs]} {incr i} {
         set m0 [lindex $mags [expr {$i - 1}]]
         set m1 [lindex $mags $i]
@@ -270,4 +271,67 @@ proc measure::rows {text keyword count} {
     }
     if {![llength $rows]} { error "$keyword: no line" }
     return $rows
+}
+
+# loop gain written by wrdata with single scale and names: frequency, gain in dB, phase in degrees
+proc measure::loop_gain {text} {
+    set freqs {}
+    set mags {}
+    set phases {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || ![string is double -strict [lindex $words 0]]} { continue }
+        if {[llength $words] != 3} { error "loop gain: expected frequency, gain and phase, got '$line'" }
+        numbers "loop gain" $words
+        lassign $words f m p
+        lappend freqs $f
+        lappend mags $m
+        lappend phases $p
+    }
+    if {[llength $freqs] < 2} { error "loop gain: no data" }
+    return [list $freqs $mags $phases]
+}
+
+# input-referred noise estimate of one conversion, in Vrms (differential)
+#   charge transfer: the output noise of the held phi2 loop, divided by the gain
+#   sampling: kT/C of the 16 units on each side, 2kT/C differential
+#   battery capacitors: kT/C of each follower's 1 pF gate node, reaching the output
+#   through the units on that follower (9, 3, 3 and 9 of 60 fF against C2 = 240 fF at code 6)
+proc measure::input_noise {output_rms kelvin} {
+    variable gain
+    numbers noise [list $output_rms $kelvin]
+    if {$output_rms < 0 || $kelvin <= 0} { error "noise: output $output_rms V, temperature $kelvin K" }
+    set boltzmann 1.380649e-23
+    set sampling [expr {2.0 * $boltzmann * $kelvin / (16 * 60e-15)}]
+    set units 0.0
+    foreach count {9 3 3 9} { set units [expr {$units + pow($count * 60e-15 / 240e-15, 2)}] }
+    set battery [expr {$units * $boltzmann * $kelvin / 1.05e-12 / ($gain * $gain)}]
+    set transfer [expr {pow($output_rms / $gain, 2)}]
+    return [expr {sqrt($transfer + $sampling + $battery)}]
+}
+
+# worst ratio of two feedback factors over the codes: {ratio index}
+proc measure::worst_ratio {numerators denominators} {
+    pairs ratio $numerators $denominators
+    set worst {}
+    set where -1
+    set index 0
+    foreach a $numerators b $denominators {
+        if {$b <= 0 || $a <= 0} { error "ratio: feedback factors must be positive, got $a and $b" }
+        set ratio [expr {double($a) / $b}]
+        if {$worst eq {} || $ratio < $worst} {
+            set worst $ratio
+            set where $index
+        }
+        incr index
+    }
+    return [list $worst $where]
+}
+
+# a post script works in the run's folder, which signoff names
+proc measure::enter_run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "SIGNOFF_DIR is not a folder; run this script through signoff"
+    }
+    cd $::env(SIGNOFF_DIR)
 }

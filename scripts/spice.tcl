@@ -12,8 +12,8 @@ proc spice::env {name} {
     return $::env($name)
 }
 
-# models, corner, cells, top level and fixture
-proc spice::preamble {} {
+# models, corner, cells, then the top level and bench fixtures named (default: the stage on its fixture)
+proc spice::preamble {{fixtures {circuits/tusra_stage.spice benches/stage_fixture.spice}}} {
     variable root
     set lines {}
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
@@ -22,8 +22,9 @@ proc spice::preamble {} {
         lappend lines ".include $path"
     }
     lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    lappend lines ".include [file join $root circuits tusra_stage.spice]"
-    lappend lines ".include [file join $root benches stage_fixture.spice]"
+    foreach fixture $fixtures {
+        lappend lines ".include [file join $root $fixture]"
+    }
     return [join $lines \n]
 }
 

@@ -133,6 +133,11 @@ test pm-2 {phase given as 180 at DC (inverting probe) reads the same} -body {
     foreach x $p { lappend shifted [expr {$x + 180}] }
     expr {abs([measure::phase_margin_deg $f $m $shifted] - [measure::phase_margin_deg $f $m $p]) < 0.01}
 } -result 1
+test pm-5 {a low-frequency phase bump of 39 degrees leaves the reference at 0} -body {
+    lassign [two_pole 1000 1e5 1e8] f m p
+    set bumped [lreplace $p 0 0 39.0]
+    expr {abs([measure::phase_margin_deg $f $m $bumped] - 51.8) < 1.0}
+} -result 1
 test pm-3 {a loop below 0 dB fails} -body {
     measure::phase_margin_deg {1 10} {-3 -10} {0 -10}
 } -returnCodes error -match glob -result {*below 0 dB*}
@@ -162,6 +167,30 @@ test values-1 {reads name = value lines} -body {
 test values-2 {a missing value fails} -body {
     measure::value [measure::read_values "x = 1\n"] y
 } -returnCodes error -match glob -result {*missing value*}
+
+# noise estimate
+test noise-1 {no transfer noise leaves the kT/C terms: 101.5 uV sampled and 57.5 uV battery at 85 C} -body {
+    format %.1f [expr {1e6 * [measure::input_noise 0.0 358.15]}]
+} -result 116.7
+test noise-2 {400 uV at the output adds 100 uV at the input} -body {
+    set quiet [measure::input_noise 0.0 358.15]
+    set loud [measure::input_noise 400e-6 358.15]
+    format %.1f [expr {1e6 * sqrt($loud * $loud - $quiet * $quiet)}]
+} -result 100.0
+test noise-3 {a garbled or negative noise fails} -body {
+    list [catch {measure::input_noise nan 300}] [catch {measure::input_noise -1e-6 300}] [catch {measure::input_noise 1e-6 0}]
+} -result {1 1 1}
+
+# feedback factor ratio
+test ratio-1 {worst ratio and its code, in either order} -body {
+    list [measure::worst_ratio {0.44 0.40 0.45} {0.2 0.2 0.2}] [measure::worst_ratio {0.45 0.40 0.44} {0.2 0.2 0.2}]
+} -result {{2.0 1} {2.0 1}}
+test ratio-2 {a halved feedback factor halves the ratio} -body {
+    lindex [measure::worst_ratio {0.22} {0.22}] 0
+} -result 1.0
+test ratio-3 {a negative or missing factor fails} -body {
+    list [catch {measure::worst_ratio {0.4} {-0.2}}] [catch {measure::worst_ratio {0.4 0.4} {0.2}}]
+} -result {1 1}
 
 # log lines
 test fields-1 {numbers after a keyword and a label} -body {

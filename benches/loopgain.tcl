@@ -1,0 +1,33 @@
+# loopgain: feedback factor of the charge-transfer loop against the same OTA and array as a conventional flip-around MDAC
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+source [file join [file dirname [info script]] .. scripts spice.tcl]
+
+# feedback factor vx/vout at 1 MHz from a differential voltage injected at the OTA outputs, every code
+proc feedback_factors {name title fixtures} {
+    set lines [list "* $title" [spice::preamble $fixtures] ".option method=gear" ".control" "set num_threads=1"]
+    foreach code {0 1 2 3 4 5 6} {
+        lappend lines "alterparam code = $code" "reset" \
+            "alter @vprobep\[acmag\] = 1" "alter @vproben\[acmag\] = 1" "alter @vproben\[acphase\] = 180" \
+            "ac lin 1 1meg 1meg" \
+            "let beta = mag(v(vxp) - v(vxn)) / mag(v(outp) - v(outn))" \
+            "echo \"feedback code$code \$&beta\""
+    }
+    lappend lines ".endc" ".end"
+    set log [spice::run $name [join $lines \n]]
+    set betas {}
+    foreach code {0 1 2 3 4 5 6} {
+        lappend betas [lindex [measure::fields $log feedback code$code 1] 0]
+    }
+    return $betas
+}
+
+set common {benches/frozen_fixture.spice}
+set vgrb [feedback_factors loopgain_vgrb "loopgain, virtual-ground reference followers" [concat $common benches/frozen_followers.spice]]
+set conventional [feedback_factors loopgain_conventional "loopgain, conventional flip-around" [concat $common benches/frozen_conventional.spice]]
+foreach code {0 1 2 3 4 5 6} a $vgrb b $conventional {
+    puts [format "code %d feedback %.4f against %.4f" $code $a $b]
+}
+lassign [measure::worst_ratio $vgrb $conventional] ratio code
+puts [format "beta_vgrb = %.4f" [lindex $vgrb $code]]
+puts [format "beta_conv = %.4f" [lindex $conventional $code]]
+puts [format "beta_ratio = %.4f" $ratio]

@@ -1,0 +1,16 @@
+* Tusra noise: charge-transfer output noise from .noise, referred to the input with the sampled kT/C
+.include benches/frozen_fixture.spice
+.include benches/frozen_followers.spice
+.option method=gear
+
+.control
+set num_threads=1
+* worst code for the battery capacitors' share
+alterparam code = 6
+reset
+alter @vinp[acmag] = 1
+noise v(outp,outn) vinp dec 20 100k 10g
+setplot noise2
+echo "noise output_rms $&onoise_total"
+.endc
+.end

@@ -1,0 +1,23 @@
+# stability: worst phase margin over every loop the stability deck wrote
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+measure::enter_run_folder
+
+set loops {}
+foreach code {0 1 2 3 4 5 6} { lappend loops differential_code$code }
+lappend loops common_mode bias_vgp bias_vgn
+
+set worst {}
+foreach loop $loops {
+    lassign [measure::loop_gain [measure::read_log loop_$loop.dat]] freqs mags phases
+    set peak [tcl::mathfunc::max {*}$mags]
+    if {$peak < 0} {
+        # a loop whose gain never reaches unity cannot ring; it has no margin to report
+        puts [format "loop %s gain stays below 0 dB (peak %.2f dB), no crossover" $loop $peak]
+        continue
+    }
+    set margin [measure::phase_margin_deg $freqs $mags $phases]
+    puts [format "loop %s phase margin %.2f deg" $loop $margin]
+    if {$worst eq {} || $margin < $worst} { set worst $margin }
+}
+if {$worst eq {}} { error "no loop reached unity gain" }
+puts [format "phase_margin_deg = %.3f" $worst]
