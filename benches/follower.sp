@@ -1,4 +1,4 @@
-* Reference followers: current, gm, shift, gain, input capacitance and supply rejection
+* Reference followers: current, gm, shift, gain, input capacitance, supply rejection and noise
 
 * supplies and bias
 VDDA vdda 0 dc {vdd} sin({vdd} 5m 1.25meg 0.8u)
@@ -19,7 +19,7 @@ RPHI2 phi2_s phi2 50
 RPHI2B phi2_b_s phi2_b 50
 
 * virtual ground: vcm in phi1, stepped to 0.64 V and 0.48 V in the phi2 of cycles 12 and 13
-VX vx_s 0 pwl(0 0.56 602.35n 0.56 602.45n 0.64 623.95n 0.64 624.05n 0.56 652.35n 0.56 652.45n 0.48 673.95n 0.48 674.05n 0.56)
+VX vx_s 0 ac 1 pwl(0 0.56 602.35n 0.56 602.45n 0.64 623.95n 0.64 624.05n 0.56 652.35n 0.56 652.45n 0.48 673.95n 0.48 674.05n 0.56)
 RX vx_s vx 50
 VXP vx vx_p dc 0
 VXN vx vx_n dc 0
@@ -32,6 +32,19 @@ RGN vgn_s vgn 100
 
 XP vdda_p 0 ibias vx_p outp vgp phi1 phi1_b tusra_follower_p
 XN vdda_n 0 ibias vx_n outn vgn phi1 phi1_b tusra_follower_n
+
+* noise copies: gates held on the battery capacitors as in phi2, output into
+* nine C1 units through the multiplexer's on-resistance
+VOPEN phi_open 0 dc 0
+VSHUT phi_shut 0 dc {vdig}
+XPQ vdda 0 ibias vx outp_quiet vgp phi_open phi_shut tusra_follower_p
+XNQ vdda 0 ibias vx outn_quiet vgn phi_open phi_shut tusra_follower_n
+RHOLDP xpq.gate vgp 100meg noisy=0
+RHOLDN xnq.gate vgn 100meg noisy=0
+RLOADP outp_quiet loadp 200
+CLOADP loadp 0 540f
+RLOADN outn_quiet loadn 200
+CLOADN loadn 0 540f
 
 * nine C1 units per follower behind a multiplexer switch, precharged in phi1
 VPREP prep 0 dc 0.36
@@ -169,6 +182,20 @@ echo "gain_n = $&gain_n"
 echo "cin_ff_n = $&cin_n"
 echo "psr_db_n = $&psr_n"
 echo "settle_ns_n = $&settle_n"
+
+* output noise of the held copies, 100 kHz to 300 MHz; 10 MHz is point 40
+noise v(outp_quiet) vx dec 20 100k 300meg
+let total = onoise_total*1e6
+echo "noise_uvrms_p = $&total"
+setplot previous
+let density = onoise_spectrum[40]*1e9
+echo "noise_nv_p = $&density"
+noise v(outn_quiet) vx dec 20 100k 300meg
+let total = onoise_total*1e6
+echo "noise_uvrms_n = $&total"
+setplot previous
+let density = onoise_spectrum[40]*1e9
+echo "noise_nv_n = $&density"
 .endc
 
 .end

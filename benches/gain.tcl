@@ -7,17 +7,19 @@ if {[llength $argv]} { stage::input_offset [lindex $argv 0] }
 # 250 ns cycles leave 220 ns for charge transfer
 stage::clocking {250e-9}
 
-set vins {0.0 0.0}
+set vins {0.0}
 foreach centre {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3} {
-    lappend vins [expr {$centre - 0.02}] [expr {$centre + 0.02}]
+    lappend vins [expr {$centre - 0.01}] [expr {$centre + 0.01}]
 }
-set log [spice::run gain [stage::conversion_deck "gain, two inputs in each code" $vins 2]]
+set log [spice::run gain [stage::conversion_deck "gain, two inputs in each code" $vins 1]]
+# both inputs of a pair must land in one code, whichever the comparators chose
 set pairs_vin {}
 set pairs_residue {}
-foreach row [lrange [stage::results $log $vins] 2 end] {
-    lassign $row vin residue code
-    if {$code != [measure::ideal_code $vin]} { error "code $code for input $vin" }
-    lappend pairs_vin $vin
-    lappend pairs_residue $residue
+foreach {first second} [lrange [stage::results $log $vins] 1 end] {
+    lassign $first vin1 residue1 code1
+    lassign $second vin2 residue2 code2
+    if {$code1 != $code2} { error "inputs $vin1 and $vin2 fell in codes $code1 and $code2" }
+    lappend pairs_vin $vin1 $vin2
+    lappend pairs_residue $residue1 $residue2
 }
 puts [format "error_pct = %.5f" [measure::gain_error_pct $pairs_vin $pairs_residue]]

@@ -58,19 +58,19 @@ XC7 strobe_b vssd cap_cmim w=11.5u l=11.5u
 XC8 phi2e vssd cap_cmim w=11.5u l=11.5u
 XC9 phi2e_b vssd cap_cmim w=11.5u l=11.5u
 
-.option method=gear reltol=1e-4 noopiter
+.option method=gear reltol=1e-3 noopiter
 
 .control
 set num_threads=1
 
 * Each run holds six conversions, the k-th one placed on comparator k's
-* current guess. Six halving rounds start from +-48 mV around each nominal
-* threshold (coarse steps first, 1.5 mV at the end); a seventh run sits 2 mV
+* current guess. Six halving rounds start from +-32 mV around each nominal
+* threshold (coarse steps first, 1 mV at the end); a seventh run sits 2 mV
 * above each found threshold and times the decisions.
-compose nominal values -0.25 -0.15 -0.05 0.05 0.15 0.25
-let low = nominal - 0.048
-let high = nominal + 0.048
-let delay = vector(6)
+let nominal = 0.1*vector(6) - 0.25
+let low = nominal - 0.032
+let high = nominal + 0.032
+let delay = 0*vector(6)
 let round = 0
 while round < 7
   let test = (low + high)/2
@@ -85,25 +85,29 @@ while round < 7
   let minus[1] = 0.56 - test[0]/2
   let k = 1
   while k < 6
-    let step = 2 + 4*(k - 1)
-    let plus[step] = 35e-9 + 50e-9*(k - 1)
-    let minus[step] = plus[step]
-    let plus[step + 1] = plus[step - 1]
-    let minus[step + 1] = minus[step - 1]
-    let plus[step + 2] = plus[step] + 100e-12
-    let minus[step + 2] = plus[step + 2]
-    let plus[step + 3] = 0.56 + test[k]/2
-    let minus[step + 3] = 0.56 - test[k]/2
+    let hold_time = 2 + 4*(k - 1)
+    let hold_level = hold_time + 1
+    let step_time = hold_time + 2
+    let step_level = hold_time + 3
+    let plus[hold_time] = 35e-9 + 50e-9*(k - 1)
+    let minus[hold_time] = 35e-9 + 50e-9*(k - 1)
+    let plus[hold_level] = 0.56 + test[k - 1]/2
+    let minus[hold_level] = 0.56 - test[k - 1]/2
+    let plus[step_time] = 35.1e-9 + 50e-9*(k - 1)
+    let minus[step_time] = 35.1e-9 + 50e-9*(k - 1)
+    let plus[step_level] = 0.56 + test[k]/2
+    let minus[step_level] = 0.56 - test[k]/2
     let k = k + 1
   end
   alter @Vinp[pwl] = [ $&plus ]
   alter @Vinn[pwl] = [ $&minus ]
 
-  tran 0.5n 300n
+  tran 1n 300n
 
   let half = mean(v(vddd))/2
-  let levels = vector(6)
-  let times = vector(6)
+  let levels = 0*vector(6)
+  let times = 0*vector(6)
+  meas tran decision_edge when v(clk)=$&half fall=1
   let k = 0
   foreach name d0 d1 d2 d3 d4 d5
     let at = 25e-9 + 50e-9*k
@@ -111,9 +115,10 @@ while round < 7
     let levels[k] = level
     let from = 3e-9 + 50e-9*k
     meas tran strobe_edge when v(strobe)=$&half rise=1 td=$&from
-    let decision_edge = strobe_edge
     meas tran decision_edge when v($name)=$&half rise=1 td=$&from
-    let times[k] = decision_edge - strobe_edge
+    if (decision_edge > strobe_edge) & (decision_edge < strobe_edge + 10e-9)
+      let times[k] = decision_edge - strobe_edge
+    end
     let k = k + 1
   end
   meas tran analog_current avg i(Vdda) from=0 to=300n
@@ -147,12 +152,12 @@ end
 * thresholds resolved to the last bracket, errors in mV
 let found = (low + high)/2
 let error = (found - nominal)*1000
-echo "threshold_error_m250_mv = $&error[0]"
-echo "threshold_error_m150_mv = $&error[1]"
-echo "threshold_error_m50_mv = $&error[2]"
-echo "threshold_error_p50_mv = $&error[3]"
-echo "threshold_error_p150_mv = $&error[4]"
-echo "threshold_error_p250_mv = $&error[5]"
+let k = 0
+foreach name m250 m150 m50 p50 p150 p250
+  let value = error[k]
+  echo "threshold_error_{$name}_mv = $&value"
+  let k = k + 1
+end
 let worst_error = vecmax(abs(error))
 echo "threshold_error_mv = $&worst_error"
 

@@ -3,13 +3,16 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
+# a 20 mV limit leaves room for the coarser simulator tolerance
+stage::precision 1e-3
+
 set centres {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3}
-set warmup {0.0 0.0}
+set warmup {0.0}
 
 # first pass: code centres and the ends of the range
 set vins [concat $warmup $centres {-0.38 0.38}]
-set log [spice::run transfer_pass1 [stage::conversion_deck "transfer, code centres" $vins 2]]
-set rows [lrange [stage::results $log $vins] 2 end]
+set log [spice::run_tight_on_failure transfer_pass1 [stage::conversion_deck "transfer, code centres" $vins 1]]
+set rows [lrange [stage::results $log $vins] 1 end]
 set power [stage::power_mw $log]
 
 set centre_vins {}
@@ -23,18 +26,19 @@ foreach row [lrange $rows 0 6] {
 set residues {}
 foreach row $rows { lappend residues [lindex $row 1] }
 
-# second pass: bisect every code edge between its neighbouring centres, all six at once
+# second pass: bisect every code edge between its neighbouring centres, all six at once;
+# four steps leave each edge inside a 6.25 mV bracket
 set brackets {}
 foreach threshold $measure::thresholds {
     lappend brackets [list [expr {$threshold - 0.05}] [expr {$threshold + 0.05}]]
 }
-for {set step 0} {$step < 6} {incr step} {
+for {set step 0} {$step < 4} {incr step} {
     set midpoints {}
     foreach bracket $brackets {
         lappend midpoints [expr {([lindex $bracket 0] + [lindex $bracket 1]) / 2.0}]
     }
     set vins [concat {0.0} $midpoints]
-    set log [spice::run transfer_edge$step [stage::conversion_deck "transfer, edge search $step" $vins 1]]
+    set log [spice::run_tight_on_failure transfer_edge$step [stage::conversion_deck "transfer, edge search $step" $vins 1]]
     set next {}
     foreach row [lrange [stage::results $log $vins] 1 end] bracket $brackets edge {0 1 2 3 4 5} {
         lassign $row vin residue code

@@ -47,9 +47,12 @@ X28 phase2_wide_n phase2 phase2_late vddd vssd sg13g2_nor2_2
 X29 phi2 phase2_wide vddd vssd sg13g2_buf_8
 X30 phi2_b phase2_wide_n vddd vssd sg13g2_buf_8
 
-* strobe: after phi1 opens, released on the rising clk edge
-X31 strobe_int clock_inv phase1_low vddd vssd sg13g2_and2_1
-X32 strobe_int_n clock_inv phase1_low vddd vssd sg13g2_nand2_1
-X33 strobe strobe_int vddd vssd sg13g2_buf_4
-X34 strobe_b strobe_int_n vddd vssd sg13g2_buf_4
+* Strobe waits a further gate delay after phi1 so that the comparators'
+* tap switches have closed before the latches fire, even at ff_hot. It is
+* released on the rising clk edge.
+X31 phase1_low_strobe phase1_low vddd vssd sg13g2_dlygate4sd2_1
+X32 strobe_int clock_inv phase1_low_strobe vddd vssd sg13g2_and2_1
+X33 strobe_int_n clock_inv phase1_low_strobe vddd vssd sg13g2_nand2_1
+X34 strobe strobe_int vddd vssd sg13g2_buf_4
+X35 strobe_b strobe_int_n vddd vssd sg13g2_buf_4
 .ends

@@ -18,16 +18,19 @@ XM4 top_n phi1e_b top_bias vddd sg13_lv_pmos w=2u l=0.13u
 
 * Input gates are wide because inp and inn sit at mid-rail, where both
 * devices are close to threshold at ss_cold and 1.08 V.
-XM5 bottom_p phi1 inp vssd sg13_lv_nmos w=12u l=0.13u ng=4
-XM6 bottom_p phi1_b inp vddd sg13_lv_pmos w=12u l=0.13u ng=4
-XM7 bottom_n phi1 inn vssd sg13_lv_nmos w=12u l=0.13u ng=4
-XM8 bottom_n phi1_b inn vddd sg13_lv_pmos w=12u l=0.13u ng=4
+XM5 bottom_p phi1 inp vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM6 bottom_p phi1_b inp vddd sg13_lv_pmos w=24u l=0.13u ng=6
+XM7 bottom_n phi1 inn vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM8 bottom_n phi1_b inn vddd sg13_lv_pmos w=24u l=0.13u ng=6
 
-* tap gates
-XM9 bottom_p phi1_b refp vssd sg13_lv_nmos w=8u l=0.13u ng=2
-XM10 bottom_p phi1 refp vddd sg13_lv_pmos w=8u l=0.13u ng=2
-XM11 bottom_n phi1_b refn vssd sg13_lv_nmos w=8u l=0.13u ng=2
-XM12 bottom_n phi1 refn vddd sg13_lv_pmos w=8u l=0.13u ng=2
+* Tap gates are the same size as the input gates and switch on the same
+* edge, so near a threshold the charge released by one is taken up by the
+* other. Smaller tap gates leave the bottom plates settling during the
+* decision and move the outer thresholds by tens of mV.
+XM9 bottom_p phi1_b refp vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM10 bottom_p phi1 refp vddd sg13_lv_pmos w=24u l=0.13u ng=6
+XM11 bottom_n phi1_b refn vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM12 bottom_n phi1 refn vddd sg13_lv_pmos w=24u l=0.13u ng=6
 
 * StrongARM latch
 XM13 tail strobe vssd vssd sg13_lv_nmos w=4u l=0.13u
@@ -42,8 +45,14 @@ XM21 out_n strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
 XM22 drain_p strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
 XM23 drain_n strobe vddd vddd sg13_lv_pmos w=1u l=0.13u
 
+* Equal inverters on both latch outputs: a gate input's capacitance depends
+* on the state of its cell, so a latch hung directly on out_p and out_n
+* would load them unequally and add an offset.
+X1 out_p_inv out_p vddd vssd sg13g2_inv_1
+X2 out_n_inv out_n vddd vssd sg13g2_inv_1
+
 * SR latch, forced to d = 0 while phi1 is high
-X1 decision out_n decision_n vddd vddd vssd sg13g2_nand3_1
-X2 decision_n out_p decision phi1_b vddd vssd sg13g2_nand3_1
-X3 d decision_n vddd vssd sg13g2_inv_2
+X3 decision out_p_inv decision_n phi1 vddd vssd sg13g2_nor3_1
+X4 decision_n out_n_inv decision vddd vssd sg13g2_nor2_1
+X5 d decision_n vddd vssd sg13g2_inv_2
 .ends

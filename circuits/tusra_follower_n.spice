@@ -19,13 +19,16 @@ XMSRC src ibf vdda vdda sg13_lv_pmos w=20u l=1u ng=4
 XMSRCC shunt pcas src vdda sg13_lv_pmos w=40u l=0.3u ng=8
 
 * cascode bias
+* XMB1D and XMB2 are wide so that XMB2 stays out of triode with pcas near
+* 0.11 V at ss_hot. XMCP holds pcas to vdda at the ripple frequency.
 XMB1 nbias ibf vdda vdda sg13_lv_pmos w=1u l=1u
-XMB1D nbias nbias vssa vssa sg13_lv_nmos w=1u l=1u
-XMB2 pcas nbias vssa vssa sg13_lv_nmos w=1u l=1u
+XMB1D nbias nbias vssa vssa sg13_lv_nmos w=4u l=1u
+XMB2 pcas nbias vssa vssa sg13_lv_nmos w=4u l=1u
 XMB2D pcas pcas vdda vdda sg13_lv_pmos w=1u l=3u
+XMCP vdda pcas vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 
 * ibias filter referred to vdda
 XRF ibias ibf vssa rhigh w=0.5u l=92u
-XMCF vdda ibf vdda vdda sg13_lv_pmos w=16u l=16u
+XMCF vdda ibf vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 XMSU ibias ibias ibf vdda sg13_lv_pmos w=1u l=0.5u
 .ends

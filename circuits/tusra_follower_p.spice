@@ -7,33 +7,48 @@ XMSN gate phi1 vg vssa sg13_lv_nmos w=0.5u l=0.13u
 XMSP gate phi1_b vg vdda sg13_lv_pmos w=0.5u l=0.13u
 
 * input device, n-well tied to out
-XM1 fold gate out out sg13_lv_pmos w=32u l=0.3u ng=8
+XM1 fold gate out out sg13_lv_pmos w=36u l=0.3u ng=9
 
 * shunt device and its damping zero
-XM2 out shunt vdda vdda sg13_lv_pmos w=20u l=0.13u ng=5
+* XM2 is wide so that its gate, and with it the cascode drain, stays high
+* enough for the cascode at ss_hot and 1.08 V.
+XM2 out shunt vdda vdda sg13_lv_pmos w=40u l=0.13u ng=10
 XRZ shunt zero vssa rppd w=1u l=20u
 XCZ zero vdda cap_cmim w=8u l=8u
 
-* folded cascode: 140 uA sink less 30 uA shunt bias leaves 110 uA in XM1
-* The fold keeps the drain of XM1 near 0.3 V at every supply, so its Vds
-* no longer shrinks to nothing at 1.32 V as in a plain flipped follower.
-XMSINK fold nbias vssa vssa sg13_lv_nmos w=56u l=2u ng=14
-XMCAS shunt vcas fold vssa sg13_lv_nmos w=4u l=0.3u
-XMSRC shunt ibf vdda vdda sg13_lv_pmos w=6u l=1u
+* folded cascode: 260 uA sink less the 20 uA shunt bias and the 10 uA from
+* XRC leaves about 230 uA in XM1
+XMSINK fold nsink sdeg vssa sg13_lv_nmos w=156u l=2u ng=13
+XRS sdeg vssa vssa rppd w=13u l=10u
+XMCAS shunt vcas fold vssa sg13_lv_nmos w=8u l=0.5u ng=2
+XMSRC shunt ibf vdda vdda sg13_lv_pmos w=4u l=1u
 
-* bias branches, 5 uA each
-XMB1 nbias ibf vdda vdda sg13_lv_pmos w=1u l=1u
-XMB1D nbias nbias vssa vssa sg13_lv_nmos w=2u l=2u
-XMB2 pcas nbias vssa vssa sg13_lv_nmos w=2u l=2u
-XMB2D pcas pcas vdda vdda sg13_lv_pmos w=1u l=3u
-XMB3 vcas ibf vdda vdda sg13_lv_pmos w=1u l=1u
-XMB3D vcas vcas vssa vssa sg13_lv_nmos w=0.5u l=4u
+* supply feed-forward into the fold
+* The cascode drain follows vdda, so the fold node still moves some 50 mV
+* per volt, and the sink and XM1 turn that into current. XRC injects the
+* opposite current from vdda. The cancellation is best at tt and weakest at
+* the slow corners; resizing XMSINK, XMCAS or XM1 means retuning XRC.
+XRC vdda fold vssa rhigh w=0.5u l=30u
+
+* sink bias, 20 uA, filtered to vssa
+XMB1 nbias ibf vdda vdda sg13_lv_pmos w=4u l=1u
+XMB1D nbias nbias bdeg vssa sg13_lv_nmos w=12u l=2u
+XRB bdeg vssa vssa rppd w=1u l=10u
+XRN nbias nsink vssa rhigh w=0.5u l=300u
+XCN nsink vssa cap_cmim w=36u l=36u
+
+* cascode bias, 10 uA replica of the fold near 0.3 V, filtered to vssa
+XMB3 vgen ibf vdda vdda sg13_lv_pmos w=2u l=1u
+XMB3D vgen vgen rep vssa sg13_lv_nmos w=4u l=0.5u
+XRR rep vssa vssa rppd w=0.5u l=52u
+XRV vgen vcas vssa rhigh w=0.5u l=300u
+XMCV vssa vcas vssa vssa sg13_lv_nmos w=32u l=4u ng=8
 
 * ibias filter referred to vdda
-* The mirrors see ibias through about 1 us of RC, so current ripple from the
-* source's own resistance does not reach the shift at 1.25 MHz. XMSU
-* bypasses the resistor at power-up.
+* The mirrors see ibias through RC, so current ripple from the source's own
+* resistance is cut at 1.25 MHz. Short fingers keep the MOS capacitor's
+* channel resistance, and its noise, low. XMSU bypasses XRF at power-up.
 XRF ibias ibf vssa rhigh w=0.5u l=92u
-XMCF vdda ibf vdda vdda sg13_lv_pmos w=16u l=16u
+XMCF vdda ibf vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 XMSU ibias ibias ibf vdda sg13_lv_pmos w=1u l=0.5u
 .ends

@@ -26,3 +26,28 @@ Cause. The kit's sg13_lv NMOS gives a gm/gds of only 14 to 21 at 0.15 to 0.2 V o
 Effect. The static gain error, 1/(A0 beta), is 0.9 to 2.5 % against the specification's 0.5 %. The low side of the output loses most of its gain at ff_hot (20 dB at vcm - 0.12 V), so the residue is compressed there.
 
 Status. Open, and listed in signoff/pending. The specification fixes a telescopic OTA without gain boosting; a lower virtual-ground common mode (about 0.50 V) helps ff_hot by 2 to 3 dB and is the next attempt.
+
+Settling against a drifting reference
+-------------------------------------
+
+The settling bench compares a 20 MS/s conversion with the same input converted with a 525 ns charge transfer. At tt the two differ by +0.70 mV (residue +0.39 V) and +0.92 mV (residue -0.39 V), 0.115 % of full scale. Both differences have the same sign, so the fast conversions are not simply short of their final value: the long conversions move by about 0.8 mV in the same direction whatever the code. The likely causes are charge leaking from the floating nodes over the long phase (battery capacitors, virtual grounds, CMFB line) and the bias loop acting on the replicas while their gates float. Open, and listed in signoff/pending.
+
+Noise above its budget
+----------------------
+
+The noise bench gives 208 uVrms at tt and 85 C against 170. The held charge-transfer loop alone gives 688 uVrms at the output, 172 uVrms at the input, where the plan budgets about 67 (OTA and followers). The feedback factor is 0.39 rather than 0.49, which raises the OTA's share, and the followers' noise reaches the output multiplied by up to 2.25 (nine units against C2). Open: the followers' noise density is being measured and reduced.
+
+Compressed sub-ADC thresholds
+-----------------------------
+
+Over ten mismatch samples at tt the thresholds bench finds the +-250 mV comparators at about -0.21 and +0.22 V and the +-150 mV ones at about +-0.12 to 0.14 V, a systematic compression of 10 to 15 % on top of a mismatch sigma of about 3 mV. The charge-domain subtraction scales input and tap alike, so the compression points at the tap voltages (the ladder's buffers) or at a difference between the input and tap paths. Open.
+
+Common-mode loop held in one phase
+----------------------------------
+
+Held in charge transfer, the switched-capacitor CMFB's loop gain peaks at -3 dB: the sensing and refreshed capacitors (about 150 fF) drive load gates of about 3 pF. Such a loop cannot ring, and the stability bench reports it without a margin, but it also corrects little of a common-mode step within one phase; the output common mode relies on the cycle-by-cycle charge exchange.
+
+Time step collapse at a loose tolerance
+---------------------------------------
+
+At reltol 1e-3 one transfer run stopped with "timestep too small" on vcm during the edge search. The transfer and thresholds benches now run such a deck once more at reltol 1e-4 and say so in their log; every other transient bench runs at 1e-4 from the start.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -66,9 +66,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A plain PMOS flipped follower's input device has its drain at vdda minus the shunt device's Vsg; at ff_hot and 1.32 V that leaves it about 10 mV, the output follows vdda and bootstrapping of the P units is lost, while rejection and feedback factor are judged at tt only.
      - high
      - The P follower is folded: a cascode sets its input device's drain independently of vdda.
-     - ``follower`` bench at every corner (gain and vdda rejection at 1.32 V); project row follower_p_gain.
+     - ``follower`` bench at every corner, gain and vdda rejection at 1.32 V included: project rows follower_p_gain, follower_n_gain, follower_p_rejection and follower_n_rejection.
    * - R2
      - The allowed 20 mV input common-mode error moves vx by 80 mV (0.48 to 0.64 V), beyond the OTA tail's and the followers' headroom, while every bench holds the input at vcm.
      - medium
      - OTA and followers are sized for vx from 0.48 to 0.64 V.
-     - ``settling`` and ``gain`` at ss_cold with the input common mode 20 mV above and below vcm (project rows).
+     - ``settling`` and ``gain`` at ss_cold with the input common mode 20 mV above and below vcm: project rows settling_input_cm_high, settling_input_cm_low, gain_input_cm_high and gain_input_cm_low. The OTA bench covers vx from 0.48 to 0.64 V at ss_cold and ff_hot.

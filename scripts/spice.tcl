@@ -75,3 +75,12 @@ proc spice::conversions {log} {
     if {![llength $rows]} { error "no conversion lines in the log" }
     return $rows
 }
+
+# run at the deck's tolerance; where the step collapses, once more at reltol 1e-4
+proc spice::run_tight_on_failure {name deck} {
+    if {![catch {run $name $deck} log]} { return $log }
+    set tight [string map {reltol=1e-3 reltol=1e-4} $deck]
+    if {$tight eq $deck} { error $log }
+    puts "note: $name failed at reltol 1e-3 ($log); run again at reltol 1e-4"
+    return [run ${name}_tight $tight]
+}

@@ -7,6 +7,7 @@ namespace eval stage {
     variable period 50e-9
     variable vcm 0.56
     variable input_cm 0.0
+    variable reltol 1e-4
 }
 
 proc stage::ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
@@ -19,6 +20,11 @@ proc stage::clocking {periods {tracking 25e-9}} {
     }
     set ::stage::periods $periods
     set ::stage::tracking $tracking
+}
+
+# simulator tolerance of the following decks
+proc stage::precision {reltol} {
+    set ::stage::reltol $reltol
 }
 
 # input common mode against vcm
@@ -111,7 +117,7 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         $supplies \
         [clock_source $count] \
         [input_sources $vins] \
-        ".option method=gear reltol=1e-4" \
+        ".option method=gear reltol=$::stage::reltol" \
         ".control" \
         "set num_threads=1" \
         "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm)" \
