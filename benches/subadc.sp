@@ -63,8 +63,8 @@ XC9 phi2e_b vssd cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 
-* Each run holds six conversions, the k-th one placed on comparator k's
-* current guess. Six halving rounds start from +-32 mV around each nominal
+* Each run holds six test conversions, the k-th one placed on comparator
+* k's current guess. Six halving rounds start from +-32 mV around each nominal
 * threshold (coarse steps first, 1 mV at the end); a seventh run sits 2 mV
 * above each found threshold and times the decisions.
 let nominal = 0.1*vector(6) - 0.25
@@ -78,23 +78,25 @@ while round < 7
     let test = test + 0.002
   end
 
-  * input steps at 35 ns + 50 ns*(k-1), in the tracking phase before sample k
-  let plus = vector(22)
-  let minus = vector(22)
-  let plus[1] = 0.56 + test[0]/2
-  let minus[1] = 0.56 - test[0]/2
-  let k = 1
+  * Conversion 0 sits at 0 V and only settles the history; conversion k+1
+  * takes comparator k's guess, stepped in at 35 ns + 50 ns*k, in the
+  * tracking phase before its sample.
+  let plus = 0*vector(26)
+  let minus = 0*vector(26)
+  let plus[1] = 0.56
+  let minus[1] = 0.56
+  let k = 0
   while k < 6
-    let hold_time = 2 + 4*(k - 1)
+    let hold_time = 2 + 4*k
     let hold_level = hold_time + 1
     let step_time = hold_time + 2
     let step_level = hold_time + 3
-    let plus[hold_time] = 35e-9 + 50e-9*(k - 1)
-    let minus[hold_time] = 35e-9 + 50e-9*(k - 1)
-    let plus[hold_level] = 0.56 + test[k - 1]/2
-    let minus[hold_level] = 0.56 - test[k - 1]/2
-    let plus[step_time] = 35.1e-9 + 50e-9*(k - 1)
-    let minus[step_time] = 35.1e-9 + 50e-9*(k - 1)
+    let plus[hold_time] = 35e-9 + 50e-9*k
+    let minus[hold_time] = 35e-9 + 50e-9*k
+    let plus[hold_level] = plus[hold_level - 2]
+    let minus[hold_level] = minus[hold_level - 2]
+    let plus[step_time] = 35.1e-9 + 50e-9*k
+    let minus[step_time] = 35.1e-9 + 50e-9*k
     let plus[step_level] = 0.56 + test[k]/2
     let minus[step_level] = 0.56 - test[k]/2
     let k = k + 1
@@ -102,7 +104,7 @@ while round < 7
   alter @Vinp[pwl] = [ $&plus ]
   alter @Vinn[pwl] = [ $&minus ]
 
-  tran 1n 300n
+  tran 1n 350n
 
   let half = mean(v(vddd))/2
   let levels = 0*vector(6)
@@ -110,10 +112,10 @@ while round < 7
   meas tran decision_edge when v(clk)=$&half fall=1
   let k = 0
   foreach name d0 d1 d2 d3 d4 d5
-    let at = 25e-9 + 50e-9*k
+    let at = 75e-9 + 50e-9*k
     meas tran level find v($name) at=$&at
     let levels[k] = level
-    let from = 3e-9 + 50e-9*k
+    let from = 53e-9 + 50e-9*k
     meas tran strobe_edge when v(strobe)=$&half rise=1 td=$&from
     meas tran decision_edge when v($name)=$&half rise=1 td=$&from
     if (decision_edge > strobe_edge) & (decision_edge < strobe_edge + 10e-9)
@@ -121,8 +123,8 @@ while round < 7
     end
     let k = k + 1
   end
-  meas tran analog_current avg i(Vdda) from=0 to=300n
-  meas tran digital_current avg i(Vddd) from=0 to=300n
+  meas tran analog_current avg i(Vdda) from=50n to=350n
+  meas tran digital_current avg i(Vddd) from=50n to=350n
   let supply_power = -analog_current*mean(v(vdda)) - digital_current*mean(v(vddd))
   set levels_list = ( $&levels )
   set times_list = ( $&times )

@@ -23,14 +23,31 @@ XM6 bottom_p phi1_b inp vddd sg13_lv_pmos w=24u l=0.13u ng=6
 XM7 bottom_n phi1 inn vssd sg13_lv_nmos w=24u l=0.13u ng=6
 XM8 bottom_n phi1_b inn vddd sg13_lv_pmos w=24u l=0.13u ng=6
 
+* Local copies of the taps. The taps are shared with the comparator of the
+* opposite threshold, whose bottom plates land far from their sampled level
+* at the same instant; the RC keeps that charge off this comparator until
+* after its decision (about 4 ns against 0.5 ns).
+XR3 refp local_refp vssd rppd w=0.5u l=7u
+XR4 refn local_refn vssd rppd w=0.5u l=7u
+XC4 local_refp vssd cap_cmim w=25.77u l=25.77u
+XC5 local_refn vssd cap_cmim w=25.77u l=25.77u
+
 * Tap gates are the same size as the input gates and switch on the same
 * edge, so near a threshold the charge released by one is taken up by the
 * other. Smaller tap gates leave the bottom plates settling during the
 * decision and move the outer thresholds by tens of mV.
-XM9 bottom_p phi1_b refp vssd sg13_lv_nmos w=24u l=0.13u ng=6
-XM10 bottom_p phi1 refp vddd sg13_lv_pmos w=24u l=0.13u ng=6
-XM11 bottom_n phi1_b refn vssd sg13_lv_nmos w=24u l=0.13u ng=6
-XM12 bottom_n phi1 refn vddd sg13_lv_pmos w=24u l=0.13u ng=6
+XM9 bottom_p phi1_b local_refp vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM10 bottom_p phi1 local_refp vddd sg13_lv_pmos w=24u l=0.13u ng=6
+XM11 bottom_n phi1_b local_refn vssd sg13_lv_nmos w=24u l=0.13u ng=6
+XM12 bottom_n phi1 local_refn vddd sg13_lv_pmos w=24u l=0.13u ng=6
+
+* When strobe rises the tail drops by about 0.6 V and pulls both top plates
+* down through the input pair. The bottom plates see that step through tap
+* gates of unequal resistance at the outer taps, which compresses the outer
+* thresholds by about 6 %. A small capacitor from strobe to each top plate
+* cancels most of the step.
+XC6 strobe top_p cap_cmim w=2.3u l=2.3u
+XC7 strobe top_n cap_cmim w=2.3u l=2.3u
 
 * StrongARM latch
 XM13 tail strobe vssd vssd sg13_lv_nmos w=4u l=0.13u
