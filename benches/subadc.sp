@@ -58,6 +58,8 @@ XC7 strobe_b vssd cap_cmim w=11.5u l=11.5u
 XC8 phi2e vssd cap_cmim w=11.5u l=11.5u
 XC9 phi2e_b vssd cap_cmim w=11.5u l=11.5u
 
+* A relative tolerance of 1e-3 keeps a corner to a few minutes. Against
+* 1e-4 it moved a single comparator's threshold by 1 mV at most.
 .option method=gear reltol=1e-3 noopiter
 
 .control

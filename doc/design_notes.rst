@@ -51,3 +51,13 @@ Time step collapse at a loose tolerance
 ---------------------------------------
 
 At reltol 1e-3 one transfer run stopped with "timestep too small" on vcm during the edge search. The transfer and thresholds benches now run such a deck once more at reltol 1e-4 and say so in their log; every other transient bench runs at 1e-4 from the start.
+
+No operating point at ss_cold
+-----------------------------
+
+At ss_cold (-40 C, 1.08 V) ngspice finds no operating point for the whole stage: plain iteration, gmin stepping and source stepping all fail, and the transient stops at its first point with "timestep too small" on vcm. Starting the CMFB line without its initial condition and skipping the first iteration (noopiter) changed nothing. The blocks converge alone at that corner (OTA, followers with their bias loop, sub-ADC with noopiter), so the trouble comes from their combination, possibly a second stable state of the bias loop or a latch. Every transient bench of the stage therefore fails at ss_cold. Open, and listed; the start-up bench, which begins with the supplies at zero, is the way round to try first.
+
+Residue collapse at ff_hot
+--------------------------
+
+At ff_hot (1.32 V, 85 C) the gain bench measures a slope 85 % off and the settling bench sees no full-scale residue: the OTA's stack leaves the output no room below vcm there (the input pair's Vgs is only 0.28 V, so the tail and the cascodes sit high), and the residue is clipped. The transfer bench's largest residue, 59 mV, meets its 400 mV limit only because the residue is compressed, not because the stage works. Open: the OTA's headroom at ff_hot is tied to the virtual-ground common mode (see the first note).
