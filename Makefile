@@ -3,7 +3,7 @@ CONFIG := signoff/tusra.toml
 BENCH ?= transfer
 CORNER ?= tt
 
-.PHONY: signoff test sim lock clean
+.PHONY: signoff test sim psrr lock clean
 
 signoff:
 	signoff run $(CONFIG)
@@ -13,6 +13,10 @@ test:
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ten 64-conversion samples, outside CI's time
+psrr:
+	signoff sim sweeps/tusra.toml psrr --corner tt
 
 lock:
 	signoff lock

@@ -71,4 +71,4 @@ From these costs the benches are set as follows:
      - 
      - 1 to 3 min each
 
-That is about 550 CPU-minutes, or about 70 minutes on 8 cores, against the plan's 30. The 64-cycle supply-rejection run alone needs about 600 CPU-minutes for its ten samples, so CI cannot hold it; the result of its full run is recorded with the results.
+That is about 550 CPU-minutes. The full sign-off run of commit 50a58d3 took 4013 s (67 minutes) on 8 cores, against the plan's 30; the runs that stopped early at ss_cold shortened it. The 64-cycle supply-rejection run alone needs about 600 CPU-minutes for its ten samples, so CI cannot hold it; the result of its full run is recorded with the results.

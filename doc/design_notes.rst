@@ -61,3 +61,8 @@ Residue collapse at ff_hot
 --------------------------
 
 At ff_hot (1.32 V, 85 C) the gain bench measures a slope 85 % off and the settling bench sees no full-scale residue: the OTA's stack leaves the output no room below vcm there (the input pair's Vgs is only 0.28 V, so the tail and the cascodes sit high), and the residue is clipped. The transfer bench's largest residue, 59 mV, meets its 400 mV limit only because the residue is compressed, not because the stage works. Open: the OTA's headroom at ff_hot is tied to the virtual-ground common mode (see the first note).
+
+Slow start-up after the follower rework
+---------------------------------------
+
+The second sizing of the followers filters their bias lines through about 1 Mohm and 2 pF, against vdda ripple. After a 1 us supply ramp with the clock held low, the code-6 residue is still moving 23 cycles into the run at every corner, and the start-up bench reports it unsettled. The follower bench alone showed the same slow recovery of the bias loop (S still 1 % off 3.5 us after the ramp). Open: the filters need a bypass at power-up, as the ibias filter already has.

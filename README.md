@@ -19,7 +19,24 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet) and was made by one full sign-off run, `make signoff` on a clean clone at commit 50a58d3 on 2026-12-20, which ended in SIGNOFF OPEN. Rows that miss are listed, with their reasons, in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Residue error at the code centres | <= 20 mV | 5.6 | | | |
+| Largest residue over 95 % of the range | <= 400 mV | 315 | no operating point | 319 | 59 (residue clipped) |
+| Feedback factor ratio (0.388 against 0.189) | >= 1.8 | 2.05 | | | |
+| Settling error | <= 0.05 % FS | 0.25 | no operating point | 2.30 | no full-scale residue |
+| Static gain error | <= 0.5 % | 2.11 | no operating point | 5.61 | 85 |
+| Input noise at 85 C, estimate | <= 170 uVrms | 190 | 171 | 171 | 200 |
+| Supply rejection, 10 samples | >= 46 dB | not run to the end in CI | | | |
+| Threshold error, 10 samples | <= 50 mV | 29 | 43 (4 samples ran) | 27 | 37 |
+| Power | <= 6 mW | 2.42 | | | |
+| Phase margin, worst loop | >= 45 deg | 75.5 | no operating point | 75.0 | 76.8 |
+| Start-up cycles after a 1 us ramp | <= 64 | not settled in 24 | not settled in 24 | not settled in 24 | not settled in 24 |
+| Model agreement, logic bench and flow | | not built yet | | | |
+
+The stage works at typical: the residue sits within 5.6 mV of its ideal value at every code centre and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error, and it clips the residue at ff_hot; the whole stage finds no operating point at ss_cold; settling, noise, start-up and supply rejection miss. The design notes in doc/design_notes.rst give the cause of each miss.
 
 ## Use
 
@@ -32,7 +49,7 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 `signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`.
+CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The run recorded above took 4013 s on 8 cores. The supply-rejection run needs about an hour of CPU for each of its ten samples, more than CI can give, so CI stops each sample at its time limit and the row stays open; `make psrr` runs it whole (sweeps/tusra.toml raises every time limit).
 
 ## Layout of the repository
 
