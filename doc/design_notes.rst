@@ -30,17 +30,17 @@ Status. Open, and listed in signoff/pending. The specification fixes a telescopi
 Settling against a drifting reference
 -------------------------------------
 
-The settling bench compares a 20 MS/s conversion with the same input converted with a 525 ns charge transfer. At tt the two differ by +0.70 mV (residue +0.39 V) and +0.92 mV (residue -0.39 V), 0.115 % of full scale. Both differences have the same sign, so the fast conversions are not simply short of their final value: the long conversions move by about 0.8 mV in the same direction whatever the code. The likely causes are charge leaking from the floating nodes over the long phase (battery capacitors, virtual grounds, CMFB line) and the bias loop acting on the replicas while their gates float. Open, and listed in signoff/pending.
+The settling bench compares a 20 MS/s conversion with the same input converted with a 525 ns charge transfer. In a first run at tt (``make sim BENCH=settling``, before the comparator and follower updates) the two differed by +0.70 mV (residue +0.39 V) and +0.92 mV (residue -0.39 V), 0.115 % of full scale; the full sign-off run of commit 50a58d3 gives 0.25 % at tt and 2.30 % at ss_hot. Both differences have the same sign, so the fast conversions are not simply short of their final value: the long conversions move by about 0.8 mV in the same direction whatever the code. The likely causes are charge leaking from the floating nodes over the long phase (battery capacitors, virtual grounds, CMFB line) and the bias loop acting on the replicas while their gates float. Open, and listed in signoff/pending.
 
 Noise above its budget
 ----------------------
 
-The noise bench gives 208 uVrms at tt and 85 C against 170. The held charge-transfer loop alone gives 688 uVrms at the output, 172 uVrms at the input, where the plan budgets about 67 (OTA and followers). The feedback factor is 0.39 rather than 0.49, which raises the OTA's share, and the followers' noise reaches the output multiplied by up to 2.25 (nine units against C2). Open: the followers' noise density is being measured and reduced.
+With the first follower sizing the noise bench gave 208 uVrms at tt and 85 C against 170 (``make sim BENCH=noise``). The held charge-transfer loop alone gave 688 uVrms at the output, 172 uVrms at the input, where the plan budgets about 67 (OTA and followers). The feedback factor is 0.39 rather than 0.49, which raises the OTA's share, and the followers' noise reaches the output multiplied by up to 2.25 (nine units against C2). The followers' second sizing took the P follower from 21 to 5.7 nV/rtHz (follower bench, tt), and the full sign-off run of commit 50a58d3 gives 190 uVrms at tt, 171 at ss and 200 at ff_hot. Still open, and listed.
 
 Compressed sub-ADC thresholds
 -----------------------------
 
-Over ten mismatch samples at tt the thresholds bench finds the +-250 mV comparators at about -0.21 and +0.22 V and the +-150 mV ones at about +-0.12 to 0.14 V, a systematic compression of 10 to 15 % on top of a mismatch sigma of about 3 mV. The charge-domain subtraction scales input and tap alike, so the compression points at the tap voltages (the ladder's buffers) or at a difference between the input and tap paths. Open.
+In a first run of ten mismatch samples at tt (``make sim BENCH=thresholds``) the thresholds bench found the +-250 mV comparators at about -0.21 and +0.22 V and the +-150 mV ones at about +-0.12 to 0.14 V, a systematic compression of 10 to 15 % on top of a mismatch sigma of about 3 mV. The charge-domain subtraction scales input and tap alike, so the compression pointed at a difference between the input and tap paths. Cause: the StrongARM's tail kicks both top plates when strobe rises, and the kick's share grows with the tap's distance from vcm. Fix: an 8 fF capacitor from strobe to each top plate cancels it, the latch outputs are loaded equally, and the ladder's pass devices are doubled. The full sign-off run of commit 50a58d3 then gives 29 mV at tt, 27 at ss_hot and 37 at ff_hot over ten samples each.
 
 Common-mode loop held in one phase
 ----------------------------------
