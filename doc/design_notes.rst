@@ -40,7 +40,7 @@ With the first follower sizing the noise bench gave 208 uVrms at tt and 85 C aga
 Compressed sub-ADC thresholds
 -----------------------------
 
-In a first run of ten mismatch samples at tt (``make sim BENCH=thresholds``) the thresholds bench found the +-250 mV comparators at about -0.21 and +0.22 V and the +-150 mV ones at about +-0.12 to 0.14 V, a systematic compression of 10 to 15 % on top of a mismatch sigma of about 3 mV. The charge-domain subtraction scales input and tap alike, so the compression pointed at a difference between the input and tap paths. Cause: the StrongARM's tail kicks both top plates when strobe rises, and the kick's share grows with the tap's distance from vcm. Fix: an 8 fF capacitor from strobe to each top plate cancels it, the latch outputs are loaded equally, and the ladder's pass devices are doubled. The full sign-off run of commit 50a58d3 then gives 29 mV at tt, 27 at ss_hot and 37 at ff_hot over ten samples each.
+In a first run of ten mismatch samples at tt (``make sim BENCH=thresholds``) the thresholds bench found the +-250 mV comparators at about -0.21 and +0.22 V and the +-150 mV ones at about +-0.12 to 0.14 V, a systematic compression of 10 to 15 % on top of a mismatch sigma of about 3 mV. The charge-domain subtraction scales input and tap alike, so the compression pointed at a difference between the input and tap paths. Cause: the StrongARM's tail kicks the top plates when strobe rises, which alone compressed the outer thresholds by about 6 % (14.5 mV at tt in the subadc bench). Fix: an 8 fF capacitor from strobe to each top plate cancels it, the latch outputs are loaded equally, and the ladder's pass devices are doubled. The full sign-off run of commit 50a58d3 then gives 29 mV at tt, 27 at ss_hot and 37 at ff_hot over ten samples each.
 
 Common-mode loop held in one phase
 ----------------------------------
