@@ -12,7 +12,8 @@ proc spice::env {name} {
     return $::env($name)
 }
 
-# models, corner, cells, then the top level and bench fixtures named (default: the stage on its fixture)
+# models, corner, cells and standard cells (all in signoff's header and netlist), then the
+# top level and bench fixtures named (default: the stage on its fixture)
 proc spice::preamble {{fixtures {circuits/tusra_stage.spice benches/stage_fixture.spice}}} {
     variable root
     set lines {}
@@ -21,7 +22,6 @@ proc spice::preamble {{fixtures {circuits/tusra_stage.spice benches/stage_fixtur
         if {![file readable $path]} { error "$name: cannot read $path" }
         lappend lines ".include $path"
     }
-    lappend lines ".include [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
     foreach fixture $fixtures {
         lappend lines ".include [file join $root $fixture]"
     }
