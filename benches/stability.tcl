@@ -15,9 +15,20 @@ foreach loop $loops {
         puts [format "loop %s gain stays below 0 dB (peak %.2f dB), no crossover" $loop $peak]
         continue
     }
-    set margin [measure::phase_margin_deg $freqs $mags $phases]
-    puts [format "loop %s phase margin %.2f deg" $loop $margin]
-    if {$worst eq {} || $margin < $worst} { set worst $margin }
+
+    if {[lindex $mags 0] > 0} {
+        set margin [measure::phase_margin_deg $freqs $mags $phases]
+        puts [format "loop %s phase margin %.2f deg" $loop $margin]
+        if {$worst eq {} || $margin < $worst} { set worst $margin }
+        continue
+    }
+
+    # gain above 0 dB within a band only
+    puts [format "loop %s gain above 0 dB within a band only (peak %.2f dB)" $loop $peak]
+    foreach {frequency margin} [measure::band_margins $freqs $mags $phases] {
+        puts [format "loop %s phase margin %.2f deg at %.1f MHz" $loop $margin [expr {$frequency / 1e6}]]
+        if {$worst eq {} || $margin < $worst} { set worst $margin }
+    }
 }
 if {$worst eq {}} { error "no loop reached unity gain" }
 puts [format "phase_margin_deg = %.3f" $worst]

@@ -22,9 +22,6 @@ Rclk clk_source clk 50
 Rinp inp_source inp 50
 Rinn inn_source inn 50
 
-* The CMFB line floats on its capacitors; start it near its working level
-.ic v(xstage.xota.cmfb)=0.72
-
 Xstage vdda vssa vddd vssd inp inn clk vcm vrefp vrefm ibias outp outn d0 d1 d2 d3 d4 d5 phi2e phi2e_b tusra_stage
 
 * next stage: eight units a side behind a switch opened by phi2e, 60 fF on each output

@@ -10,8 +10,10 @@ set tolerance [expr {0.0005 * $measure::full_scale}]
 # and every boost capacitor start from nothing when the first conversion runs.
 stage::clocking [concat {1e-6} [lrepeat $after 50e-9]] 25e-9
 set vins [lrepeat [expr {$after + 1}] 0.3]
-set supplies "Vdda vdda 0 pwl(0 0 1u {vdd})\nVddd vddd 0 pwl(0 0 1u {vdig})"
-set log [spice::run startup [stage::conversion_deck "startup, 1 us supply ramp, code 6" $vins 1 $supplies]]
+# The bias sink ramps with them: a current fed back into the pin cancels the fixture's
+# 20 uA at zero, because a full sink on an unpowered chip drives ibias 20 V below ground.
+set supplies "Vdda vdda 0 pwl(0 0 1u {vdd})\nVddd vddd 0 pwl(0 0 1u {vdig})\nIbiasramp 0 ibias pwl(0 20u 1u 0)"
+set log [spice::run startup [stage::conversion_deck "startup, 1 us supply ramp, code 6" $vins 1 $supplies unpowered]]
 
 set residues {}
 foreach row [lrange [spice::conversions $log] 1 end] { lappend residues [lindex $row 1] }

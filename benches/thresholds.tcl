@@ -7,10 +7,15 @@ set window 0.064
 set vcm 0.56
 set half_supply [expr {$::env(SIGNOFF_VDIG) / 2.0}]
 
+# At ss_cold the first Newton iteration from zero diverges, and after it the default
+# solver (Sparse) ends gmin and source stepping with NaN on every node in most samples.
+# KLU converges from the same start through gmin stepping.
+set lines [list "* thresholds, bisection of all six comparators at once" \
+    [spice::preamble {benches/subadc_fixture.spice}] ".option method=gear reltol=1e-3" ".option klu"]
+
 # clk falls at 25 ns and every 50 ns after; the first sample warms up, then each
 # sample is one bisection step, read 15 ns after clk falls while the inputs are open
-set lines [list "* thresholds, bisection of all six comparators at once" \
-    [spice::preamble {benches/subadc_fixture.spice}] ".option method=gear reltol=1e-3" ".control" "set num_threads=1"]
+lappend lines ".control" "set num_threads=1"
 for {set step 0} {$step < $steps} {incr step} {
     lappend lines "stop when time = [expr {90 + 50 * $step}]n"
 }

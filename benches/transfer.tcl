@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# a 20 mV limit leaves room for the coarser simulator tolerance
-stage::precision 1e-3
+# a 20 mV limit leaves room for the coarser tolerance and 1 ns steps
+stage::precision 1e-3 1e-9
 
 set centres {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3}
 set warmup {0.0}

@@ -45,7 +45,7 @@ In a first run of ten mismatch samples at tt (``make sim BENCH=thresholds``) the
 Common-mode loop held in one phase
 ----------------------------------
 
-Held in charge transfer, the switched-capacitor CMFB's loop gain peaks at -3 dB: the sensing and refreshed capacitors (about 150 fF) drive load gates of about 3 pF. Such a loop cannot ring, and the stability bench reports it without a margin, but it also corrects little of a common-mode step within one phase; the output common mode relies on the cycle-by-cycle charge exchange.
+Held in charge transfer, the switched-capacitor CMFB's loop gain stays below 0 dB at tt, ss_hot and ff_hot (peaks of -3.1, -2.3 and -4.3 dB): the sensing and refreshed capacitors (about 150 fF) drive load gates of about 3 pF. At ss_cold it peaks at +0.7 dB near 35 MHz and crosses 0 dB at 25.7 and 47.2 MHz with 173 and 149 deg of margin (``make sim BENCH=stability CORNER=ss_cold``). The stability bench takes such a band-limited loop's margin at each crossing, against the phase at its peak, because below 0 dB the phase says nothing about the loop's sense. Such a loop cannot ring, but it corrects little of a common-mode step within one phase, and the output common mode relies on the cycle-by-cycle charge exchange.
 
 Time step collapse at a loose tolerance
 ---------------------------------------
@@ -55,7 +55,30 @@ At reltol 1e-3 one transfer run stopped with "timestep too small" on vcm during 
 No operating point at ss_cold
 -----------------------------
 
-At ss_cold (-40 C, 1.08 V) ngspice finds no operating point for the whole stage: plain iteration, gmin stepping and source stepping all fail, and the transient stops at its first point with "timestep too small" on vcm. Starting the CMFB line without its initial condition and skipping the first iteration (noopiter) changed nothing. The blocks converge alone at that corner (OTA, followers with their bias loop, sub-ADC with noopiter), so the trouble comes from their combination, possibly a second stable state of the bias loop or a latch. Every transient bench of the stage therefore fails at ss_cold. Open, and listed; the start-up bench, which begins with the supplies at zero, is the way round to try first.
+At ss_cold (-40 C, 1.08 V) ngspice found no operating point for the whole stage: plain iteration, gmin stepping and source stepping all failed, and the transient stopped at its first point with "timestep too small" on vcm. At tt the same search failed too, and ngspice went on silently from a transient operating point, which left the output common mode at 0.19 V and the boosted gates at 1.08 V instead of 1.76 V.
+
+Cause. In tracking, several nodes hold charge only: the boost capacitors of the input and top-plate switches (on, so nothing ties them to a rail), the next stage's capacitors behind their open switch, and the CMFB line, which sits on capacitors in every phase. With the switches' gates still low in the first iterations the matrix is singular at the bottom plates, and at ss_cold the default sparse solver produced NaN at every node during gmin stepping.
+
+Fix. Every stage deck states the level each of those nodes holds in steady tracking: the boost tops and gates at the input plus vddd, the next stage's capacitors and the shorted outputs at vcm, and the CMFB line at the OTA's replica level cmref, which a short operating point of the OTA's bias branch gives at the corner under test. Stage transients use KLU. A run whose log shows "Transient op started" now fails. With both, four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) start from a converged operating point at all four corners. The start-up bench begins with every such node empty, because its supplies start at zero.
+
+Sub-ADC operating point at ss_cold
+----------------------------------
+
+In the full sign-off run of commit 50a58d3 six of the ten ss_cold samples of the thresholds bench found no operating point. Nothing there floats, because ibias has its diode and 1 Mohm. The first Newton iteration from zero diverges in every ss_cold sample (the kit's resistors warn of voltages beyond their rating), and after it the default sparse solver ends gmin and source stepping with NaN on every node. Skipping that first iteration, or KLU, converges from the same start in all ten samples. The bench now uses KLU. At tt the six thresholds of two samples are the same to the last printed digit under both solvers, and at ss_cold one threshold moved by 4 mV, which a rerun at reltol 1e-4 shows to be tolerance noise of the last bisection steps (``make sim BENCH=thresholds CORNER=ss_cold``, ten samples: 11 to 43 mV).
+
+Virtual-ground sag at ss_cold
+-----------------------------
+
+With the operating point found, the stage works at ss_cold at codes 0 and 3 but not at code 6. In the four-conversion run above, each code-6 conversion ends with the residue near -0.77 V instead of 0. About 2.5 ns into charge transfer both virtual grounds fall (vx- from 0.56 V to 0.17 V), the OTA's tail drops from 0.14 V to 0.01 V and the minus-side N follower's output reaches ground, so the loop opens and the output clips.
+
+Cause. At ss_cold the input pair needs about 0.37 V of Vgs, so vx at 0.56 V leaves the tail only 0.14 V in tracking. When a code-6 charge transfer starts, vx (already 50 to 90 mV high after the top plates open) falls through 0.5 V within 2.5 ns, and the tail has no room left for that. This is the virtual-ground headroom problem of the OTA notes, seen from the slow side.
+
+Status. Open, and listed under function_corners, settling_error and gain_error. The fix is the one planned for the OTA's headroom: the top plates sample a level made from a replica of the input device, so that vx keeps the tail at 0.1 to 0.15 V at every corner.
+
+Output common mode still moving after eight conversions
+--------------------------------------------------------
+
+From the converged start at tt, the output common mode read on phi2e was 0.555, 0.572, 0.587, 0.598, 0.605, 0.610, 0.614 and 0.617 V over the first eight conversions (inputs alternating between +0.3 and -0.3 V). The CMFB line moved by only 2 mV in that time. The switched-capacitor CMFB removes a few percent of an error each cycle (see the common-mode loop note above), so the warm-up conversion of each bench does not reach a settled common mode. The differential residue is affected far less, but a common-mode error amplifier is needed before the figures count as settled.
 
 Residue collapse at ff_hot
 --------------------------

@@ -179,7 +179,7 @@ proc measure::phase_margin_deg {freqs mags phases} {
         set m0 [lindex $mags [expr {$i - 1}]]
         set m1 [lindex $mags $i]
         if {$m0 > 0 && $m1 <= 0} {
-            set fraction [expr {$m0 / ($m0 - $m1)}]
+            set fraction [expr {double($m0) / ($m0 - $m1)}]
             set p0 [lindex $unwrapped [expr {$i - 1}]]
             set p1 [lindex $unwrapped $i]
             set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
@@ -187,6 +187,51 @@ proc measure::phase_margin_deg {freqs mags phases} {
         }
     }
     error "phase_margin: no unity-gain crossing"
+}
+
+# Margins of a loop whose gain exceeds 0 dB only within a band, one at each crossing.
+# Where the gain is below 0 dB its phase says nothing about the loop's sense, so the
+# reference is the multiple of 180 degrees nearest the phase at the peak, not at the
+# lowest frequency as in phase_margin_deg.
+proc measure::band_margins {freqs mags phases} {
+    pairs band_margins $freqs $mags
+    pairs band_margins $freqs $phases
+    # unwrapped phase
+    set unwrapped {}
+    set previous {}
+    set offset 0.0
+    foreach phase $phases {
+        if {$previous ne {}} {
+            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
+            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
+        }
+        set previous [expr {$phase + $offset}]
+        lappend unwrapped $previous
+    }
+
+    # reference at the peak
+    set peak 0
+    for {set i 1} {$i < [llength $mags]} {incr i} {
+        if {[lindex $mags $i] > [lindex $mags $peak]} { set peak $i }
+    }
+    set reference [expr {180.0 * round([lindex $unwrapped $peak] / 180.0)}]
+
+    # every crossing, up or down
+    set margins {}
+    for {set i 1} {$i < [llength $freqs]} {incr i} {
+        set m0 [lindex $mags [expr {$i - 1}]]
+        set m1 [lindex $mags $i]
+        if {($m0 > 0) == ($m1 > 0)} { continue }
+        set fraction [expr {double($m0) / ($m0 - $m1)}]
+        set f0 [lindex $freqs [expr {$i - 1}]]
+        set f1 [lindex $freqs $i]
+        set p0 [lindex $unwrapped [expr {$i - 1}]]
+        set p1 [lindex $unwrapped $i]
+        set frequency [expr {$f0 * pow($f1 / $f0, $fraction)}]
+        set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+        lappend margins $frequency [expr {180.0 - abs($reference - $phase)}]
+    }
+    return $margins
 }
 
 # cycles until every later residue stays within the tolerance of the final one

@@ -54,9 +54,14 @@ proc spice::run {name deck} {
     puts $logfile $log
     close $logfile
     if {$status} { error "ngspice failed on $name (see $name.log)" }
-    foreach pattern {{*Error*} {*timestep too small*} {*simulation(s) aborted*} {*no such vector*}} {
+    return [check_log $name $log]
+}
+
+# A failed operating point turns silently into a transient start, which no bench may count from.
+proc spice::check_log {name log} {
+    foreach pattern {{*Error*} {*timestep too small*} {*simulation(s) aborted*} {*no such vector*} {*Transient op started*}} {
         if {[string match -nocase $pattern $log]} {
-            error "ngspice reported a problem in $name (see $name.log)"
+            error "ngspice reported a problem in $name (see $name.log): [string trim $pattern *]"
         }
     }
     return $log

@@ -8,6 +8,7 @@ namespace eval stage {
     variable vcm 0.56
     variable input_cm 0.0
     variable reltol 1e-4
+    variable max_step 200e-12
 }
 
 proc stage::ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
@@ -22,9 +23,10 @@ proc stage::clocking {periods {tracking 25e-9}} {
     set ::stage::tracking $tracking
 }
 
-# simulator tolerance of the following decks
-proc stage::precision {reltol} {
+# simulator tolerance and largest time step of the following decks
+proc stage::precision {reltol {max_step 200e-12}} {
     set ::stage::reltol $reltol
+    set ::stage::max_step $max_step
 }
 
 # input common mode against vcm
@@ -107,8 +109,52 @@ proc stage::measures {count first_counted} {
     return [join $lines \n]
 }
 
-# whole deck for a list of differential inputs
-proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdig}"}} {
+# The load gates of the OTA hold their level on the CMFB capacitors only. In steady
+# state that level is the replica's cmref, which the bias branch of the OTA sets alone.
+proc stage::cmfb_level {} {
+    set deck [join [list \
+        "* OTA bias, replica level of the CMFB line" \
+        [spice::preamble {}] \
+        "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" "Vcm vcm 0 0.56" \
+        "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
+        "Vcmfb cmfb 0 {vdd/2}" \
+        "Xcore vdda vssa ibias vcm vcm outp outn cmfb cmref tusra_ota_core" \
+        ".option klu" \
+        ".control" "op" "let level = v(cmref)" "echo \"cmref_level \$&level\"" ".endc" ".end"] \n]
+    return [cmref_from_log [spice::run cmfb_level $deck] $::env(SIGNOFF_VDD)]
+}
+
+proc stage::cmref_from_log {log supply} {
+    if {![regexp -line {^cmref_level\s+(\S+)\s*$} $log -> level]} { error "cmfb level: no cmref_level line in the log" }
+    measure::numbers cmref_level [list $level]
+    if {$level <= 0.0 || $level >= $supply} { error "cmfb level: $level V lies outside the supply" }
+    return $level
+}
+
+# Charge-holding nodes in tracking, at the level each holds in steady state: the
+# input and top-plate boost capacitors (on), the next stage's capacitors (open), the
+# CMFB line, and the shorted outputs at vcm.
+proc stage::initial_state {vin0 start cmfb} {
+    variable vcm
+    variable input_cm
+    if {$start eq "unpowered"} { return "" }
+    if {$start ne "steady"} { error "initial state: unknown start '$start'" }
+    set plus [volts [expr {$vcm + $input_cm + $vin0 / 2.0}]]
+    set minus [volts [expr {$vcm + $input_cm - $vin0 / 2.0}]]
+    set lines {}
+    foreach {node level} [list xbootinp.top $plus xbootinn.top $minus xboottop.top $vcm ginp $plus ginn $minus gtop $vcm] {
+        lappend lines ".ic v(xstage.$node)=\{$level+vdig\}"
+    }
+    lappend lines ".ic v(loadp)=$vcm v(loadn)=$vcm v(outp)=$vcm v(outn)=$vcm"
+    lappend lines ".ic v(xstage.xota.cmfb)=[volts $cmfb]"
+    return [join $lines \n]
+}
+
+# Whole deck for a list of differential inputs. KLU, because the default solver finds
+# no operating point for the whole stage at ss_cold. A deck whose supplies start at zero
+# starts with every node at 0 V (uic): that state is exact, while Newton finds no
+# solution at all among the unbiased devices.
+proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdig}"} {start steady}} {
     set count [llength $vins]
     set stop [ns [expr {[sample_time $count] + 1e-9}]]
     return [join [list \
@@ -117,11 +163,12 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         $supplies \
         [clock_source $count] \
         [input_sources $vins] \
-        ".option method=gear reltol=$::stage::reltol" \
+        [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [cmfb_level] : 0}]] \
+        ".option method=gear reltol=$::stage::reltol klu" \
         ".control" \
         "set num_threads=1" \
         "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm)" \
-        "tran 20p $stop 0 200p" \
+        "tran 20p $stop 0 [ns $::stage::max_step][expr {$start eq "unpowered" ? " uic" : ""}]" \
         [measures $count $first_counted] \
         ".endc" \
         ".end"] \n]

@@ -145,6 +145,21 @@ test pm-4 {no crossing fails} -body {
     measure::phase_margin_deg {1 10} {30 20} {0 -10}
 } -returnCodes error -match glob -result {*no unity-gain crossing*}
 
+test band-1 {a loop above 0 dB within a band gets a margin at each crossing} -body {
+    set margins [measure::band_margins {1e6 2e6 4e6 8e6 16e6} {-3 -1 1 -1 -3} {60 40 0 -50 -60}]
+    lmap value $margins { format %.4g $value }
+} -result {2.828e+06 160 5.657e+06 155}
+test band-2 {an inverting probe reads the same margins} -body {
+    set margins [measure::band_margins {1e6 2e6 4e6 8e6 16e6} {-3 -1 1 -1 -3} {240 220 180 130 120}]
+    lmap value $margins { format %.4g $value }
+} -result {2.828e+06 160 5.657e+06 155}
+test band-3 {a garbled phase fails} -body {
+    measure::band_margins {1e6 2e6 4e6} {-1 1 -1} {0 nan 0}
+} -returnCodes error -match glob -result {*not a number*}
+test band-4 {lists of unequal length fail} -body {
+    measure::band_margins {1e6 2e6 4e6} {-1 1} {0 0 0}
+} -returnCodes error -match glob -result {*inputs against*}
+
 # start-up and thresholds
 test startup-1 {cycles until the residue stays settled} -body {
     measure::settled_after {0 0.1 0.38 0.3899 0.39 0.39} 0.0004

@@ -48,6 +48,48 @@ test power-1 {power adds every source, drawn current negative} -body {
 test power-2 {a missing supply fails} -body {
     stage::power_mw "supply vdda -1e-3\n"
 } -returnCodes error -match glob -result {*1 of 5*}
+test start-1 {tracking starts with the boost capacitors charged above each input} -body {
+    stage::input_offset 0.0
+    set lines [split [stage::initial_state 0.2 steady 0.78] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
+} -result {{.ic v(xstage.xbootinp.top)={0.66+vdig}} {.ic v(xstage.xbootinn.top)={0.46+vdig}} {.ic v(xstage.xboottop.top)={0.56+vdig}} {.ic v(xstage.xota.cmfb)=0.78}}
+test start-2 {the input common mode moves both input boosts} -body {
+    stage::input_offset -0.02
+    set lines [split [stage::initial_state 0.0 steady 0.7] \n]
+    stage::input_offset 0.0
+    lrange $lines 0 1
+} -result {{.ic v(xstage.xbootinp.top)={0.54+vdig}} {.ic v(xstage.xbootinn.top)={0.54+vdig}}}
+test start-3 {from a supply ramp no level is stated} -body {
+    stage::initial_state 0.3 unpowered 0
+} -result {}
+test start-5 {a supply ramp starts the transient from 0 V everywhere} -body {
+    set ::env(SIGNOFF_HEADER) [info script]
+    set ::env(SIGNOFF_NETLIST) [info script]
+    stage::clocking {50e-9}
+    set deck [stage::conversion_deck ramp {0.3} 0 "Vdda vdda 0 pwl(0 0 1u {vdd})" unpowered]
+    list [regexp -line {^tran .* uic$} $deck] [regexp {\.ic } $deck]
+} -result {1 0}
+test start-4 {an unknown start fails} -body {
+    stage::initial_state 0.0 warm 0.7
+} -returnCodes error -match glob -result {*unknown start*}
+test cmref-1 {the replica level is read from its log line} -body {
+    stage::cmref_from_log "op done\ncmref_level 0.778084\n" 1.2
+} -result 0.778084
+test cmref-2 {a missing level fails} -body {
+    stage::cmref_from_log "op done\n" 1.2
+} -returnCodes error -match glob -result {*no cmref_level*}
+test cmref-3 {a garbled level fails} -body {
+    stage::cmref_from_log "cmref_level nan\n" 1.2
+} -returnCodes error -match glob -result {*not a number*}
+test cmref-4 {a level beyond the supply fails} -body {
+    stage::cmref_from_log "cmref_level 1.25\n" 1.2
+} -returnCodes error -match glob -result {*outside the supply*}
+test log-1 {a transient operating point fails the run} -body {
+    spice::check_log transfer "Note: Transient op started\nNote: Transient op finished successfully\n"
+} -returnCodes error -match glob -result {*Transient op started*}
+test log-2 {a converged start passes} -body {
+    spice::check_log transfer "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+} -result "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 test env-1 {a bench outside signoff fails} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
     spice::env SIGNOFF_DIR
