@@ -14,7 +14,7 @@ test:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# ten 64-conversion samples, outside CI's time
+# supply rejection, ten samples of 65 conversions: about five CPU-hours, outside CI
 psrr:
 	signoff sim sweeps/tusra.toml psrr --corner tt
 

@@ -3,10 +3,6 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# Loose tolerance and 1 ns steps halve a cycle's cost; against 1e-4 and 200 ps the
-# residues move by about 0.1 mV, the same at every conversion of a code.
-stage::precision 1e-3 1e-9
-
 # 64 conversions span four periods of the tone, so it lands in bin 4 of each code's 32
 set vins {0.0}
 for {set index 0} {$index < 64} {incr index} {

@@ -20,4 +20,11 @@ XMI  bottom gate in vssd sg13_lv_nmos w=2u l=0.13u
 * at the top plate in the off phase; no DC path from the input to ground
 XMX1 ctl clk bottom vssd sg13_lv_nmos w=1u l=0.13u
 XMX2 ctl gate top top sg13_lv_pmos w=1u l=0.13u
+
+* off phase: control to vddd from the clock
+* The falling gate kicks ctl below ground, so XMS stays on and the gate
+* pull-down drains the capacitor through it. At ss_cold top then settles near
+* 0.5 V, too close to the gate for XMX2 to turn on, and the switches hardly
+* close in the next on phase. XMR lifts ctl without waiting for the gate.
+XMR ctl clk vddd vddd sg13_lv_pmos w=0.5u l=0.13u
 .ends tusra_bootstrap

@@ -1,74 +1,34 @@
 CPU budget
 ==========
 
-The plan's CPU table assumed a clock cycle of the whole stage would cost a few seconds. The first typical runs measured it instead:
+A clock cycle of the whole stage holds about 1,100 PSP transistors, 60 % of them in the comparators, the clock generator and the switch drivers, and most of its time points fall at the two clock edges. Its cost was measured on the stage's own conversion deck at tt, over four and a half cycles (inputs 0, +0.3, -0.3 and +0.3 V, the deck's operating point included), on one core each:
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Simulated
-     - CPU
+   * - Solver and tolerance
+     - CPU for 4.5 cycles
      - Per cycle
-   * - transfer, first pass, tt, reltol 1e-3 (``make sim BENCH=transfer``)
-     - 10 conversions of 50 ns
-     - 6.5 min
-     - 39 s
-   * - settling, tt, reltol 1e-4
-     - 5 cycles of 50 ns and 2 of 550 ns
-     - 10 min
-     - 85 s (50 ns cycles about 55 s)
-   * - stability, tt, ten AC sweeps of the held loop
-     - 10 sweeps of 100 kHz to 10 GHz
-     - 2.5 min
-     - 
-   * - thresholds, tt, ten mismatch samples
-     - 7 cycles of the sub-ADC each
-     - about 3 min a sample
-     - 25 s
+     - Residues against the first row
+   * - KLU, reltol 1e-4, 200 ps largest step
+     - 157 s
+     - 35 s
+     -
+   * - KLU, reltol 1e-3, 200 ps
+     - 83 s
+     - 18 s
+     - within 0.11 mV
+   * - KLU, reltol 1e-3, 1 ns
+     - 69 s
+     - 15 s
+     - within 0.11 mV
+   * - KLU, reltol 1e-4, 1 ns
+     - 147 s
+     - 33 s
+     - within 0.01 mV
 
-The stage holds about 1,100 PSP transistors, 60 % of them in the comparators, the clock generator and the switch drivers, and a cycle takes about 730 time points at reltol 1e-4, most of them at the two clock edges. Removing the six comparators cut a cycle's time by a third, replacing the clock generator by ideal phases by 40 % (both only as measurements; no bench does either).
+The same deck at ss_hot, ss_cold and ff_hot (reltol 1e-4, 200 ps) took 105 to 118 s. Before the operating point converged, the first typical runs cost 39 s a cycle at reltol 1e-3 and about 55 s at 1e-4 under the default solver.
 
-From these costs the benches are set as follows:
+The transfer and psrr benches therefore run at reltol 1e-3 with 1 ns steps, because their figures are far coarser than 0.1 mV (20 mV for the residue at the code centres, a 1.25 MHz tone in 64 conversions for rejection). Settling, gain and start-up resolve 0.05 % of full scale (0.4 mV) and stay at 1e-4 and 200 ps.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Cycles a run
-     - CPU a run
-   * - transfer
-     - 4 corners
-     - 10 in the first pass, then 4 bisection steps of 7 (edges within 6.25 mV)
-     - about 25 min
-   * - settling
-     - 4 corners
-     - 5 at 50 ns and 2 at 550 ns
-     - about 10 min
-   * - gain
-     - 4 corners
-     - 15 at 250 ns
-     - about 20 min
-   * - startup
-     - 4 corners
-     - a 1 us ramp, then 24
-     - about 25 min
-   * - psrr
-     - 10 samples at tt
-     - 65
-     - about 60 min; CI stops each sample at 4 min, ``make psrr`` runs it whole
-   * - thresholds
-     - 4 corners x 10 samples
-     - 7 of the sub-ADC
-     - about 3 min
-   * - settling and gain at the input common-mode limits
-     - ss_cold, 2 each
-     - as settling and gain
-     - 10 and 20 min
-   * - loopgain, stability, noise, follower
-     - AC and short transients
-     - 
-     - 1 to 3 min each
-
-That is about 550 CPU-minutes. The full sign-off run of commit 50a58d3 took 4013 s (67 minutes) on 8 cores, against the plan's 30; the runs that stopped early at ss_cold shortened it. The 64-cycle supply-rejection run alone needs about 600 CPU-minutes for its ten samples, so CI cannot hold it; the result of its full run is recorded with the results.
+BENCH_TABLE

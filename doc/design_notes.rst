@@ -66,14 +66,16 @@ Sub-ADC operating point at ss_cold
 
 In the full sign-off run of commit 50a58d3 six of the ten ss_cold samples of the thresholds bench found no operating point. Nothing there floats, because ibias has its diode and 1 Mohm. The first Newton iteration from zero diverges in every ss_cold sample (the kit's resistors warn of voltages beyond their rating), and after it the default sparse solver ends gmin and source stepping with NaN on every node. Skipping that first iteration, or KLU, converges from the same start in all ten samples. The bench now uses KLU. At tt the six thresholds of two samples are the same to the last printed digit under both solvers, and at ss_cold one threshold moved by 4 mV, which a rerun at reltol 1e-4 shows to be tolerance noise of the last bisection steps (``make sim BENCH=thresholds CORNER=ss_cold``, ten samples: 11 to 43 mV).
 
-Virtual-ground sag at ss_cold
------------------------------
+Bootstrap stuck after its first off edge
+----------------------------------------
 
-With the operating point found, the stage works at ss_cold at codes 0 and 3 but not at code 6. In the four-conversion run above, each code-6 conversion ends with the residue near -0.77 V instead of 0. About 2.5 ns into charge transfer both virtual grounds fall (vx- from 0.56 V to 0.17 V), the OTA's tail drops from 0.14 V to 0.01 V and the minus-side N follower's output reaches ground, so the loop opens and the output clips.
+With the operating point found, the stage converted codes 0 and 3 at ss_cold but not code 6. In four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) each code-6 conversion ended near -0.55 to -0.77 V instead of 0, and code 0 read +24.5 mV. About 2.5 ns into charge transfer both virtual grounds fell (vx- to 0.17 V), the OTA's tail dropped to 0.01 V and the minus-side N follower's output reached ground. At tt, ss_hot and ff_hot the same conversions worked.
 
-Cause. At ss_cold the input pair needs about 0.37 V of Vgs, so vx at 0.56 V leaves the tail only 0.14 V in tracking. When a code-6 charge transfer starts, vx (already 50 to 90 mV high after the top plates open) falls through 0.5 V within 2.5 ns, and the tail has no room left for that. This is the virtual-ground headroom problem of the OTA notes, seen from the slow side.
+Cause. The virtual grounds were never reset, because the bootstrapped switches hardly closed from the second conversion on. When a bootstrap turned off, its falling gate kicked the control node ctl below ground (to -0.49 V), which left the series device XMS on, so the gate pull-down drained the boost capacitor through it. Only XMX2 could lift ctl again, and with top near 0.48 V and the gate at 0.17 V it stayed below the PMOS threshold at -40 C. The capacitor held about 0.5 V instead of vddd, the top-plate switch got 0.4 to 0.5 V of drive, the input switches stayed off, and the array carried the previous charge-transfer state into the next conversion. At tt the same drain happened, but XMX2 recovered within about 2.5 ns.
 
-Status. Open, and listed under function_corners, settling_error and gain_error. The fix is the one planned for the OTA's headroom: the top plates sample a level made from a replica of the input device, so that vx keeps the tail at 0.1 to 0.15 V at every corner.
+Fix. A small PMOS (XMR) pulls ctl to vddd whenever the bootstrap's clock is low, so XMS turns off as soon as the capacitor is recharged. Every bootstrap of the stage and of the next stage's load uses the same cell. The same four conversions then read 0.0, 1.6, -2.2 and 0.4 mV at ss_cold and 0.0, 1.6, -2.4 and 2.1 mV at tt, and in tracking at ss_cold the top-plate gate holds 1.53 V. A 1 um wide XMR left the ss_cold operating point without a solution, so the search there is still fragile.
+
+Margin still thin. Even with the fix, the array's common mode drops by 110 to 130 mV when phi1 opens the input switches, and just after phi2 rises vx dips to about 0.2 V for a few nanoseconds: the tail falls to 5 mV at ss_cold and 25 mV at tt before the loop recovers.
 
 Output common mode still moving after eight conversions
 --------------------------------------------------------

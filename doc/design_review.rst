@@ -72,3 +72,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - OTA and followers are sized for vx from 0.48 to 0.64 V.
      - ``settling`` and ``gain`` at ss_cold with the input common mode 20 mV above and below vcm: project rows settling_input_cm_high, settling_input_cm_low, gain_input_cm_high and gain_input_cm_low. The OTA bench covers vx from 0.48 to 0.64 V at ss_cold and ff_hot.
+   * - G1
+     - The whole stage had no DC operating point (at tt ngspice went on from a transient one, whose end state depends on the solver; at ss_cold it stopped), so every transient figure started from an arbitrary state.
+     - high
+     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors, the next stage's capacitors, the CMFB line at the replica level), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. The warm-up check (held residue repeating within 0.01 % FS) is not built yet, and neither is the recorded comparison of both solvers at tt.
+     - ``spice::check_log`` in every bench run; ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run.
