@@ -29,6 +29,6 @@ A clock cycle of the whole stage holds about 1,100 PSP transistors, 60 % of them
 
 The same deck at ss_hot, ss_cold and ff_hot (reltol 1e-4, 200 ps) took 105 to 118 s. Before the operating point converged, the first typical runs cost 39 s a cycle at reltol 1e-3 and about 55 s at 1e-4 under the default solver.
 
-The transfer and psrr benches therefore run at reltol 1e-3 with 1 ns steps, because their figures are far coarser than 0.1 mV (20 mV for the residue at the code centres, a 1.25 MHz tone in 64 conversions for rejection). Settling, gain and start-up resolve 0.05 % of full scale (0.4 mV) and stay at 1e-4 and 200 ps.
+The transfer bench therefore runs at reltol 1e-3 with 1 ns steps, because its limit of 20 mV at the code centres is far coarser than 0.1 mV. Settling, gain and start-up resolve 0.05 % of full scale (0.4 mV) and stay at 1e-4 and 200 ps. So does psrr: on one sample at tt, 65 conversions gave 52.4 dB of rejection at reltol 1e-3 with 1 ns steps (766 CPU-s) against 50.6 dB at 1e-4 with 200 ps (1,756 CPU-s), because the tone reaches the residue with only about 0.1 mV, no more than the looser tolerance's own error. Both runs predate the bootstrap fix of the design notes.
 
 BENCH_TABLE

@@ -90,4 +90,8 @@ At ff_hot (1.32 V, 85 C) the gain bench measures a slope 85 % off and the settli
 Slow start-up after the follower rework
 ---------------------------------------
 
-The second sizing of the followers filters their bias lines through about 1 Mohm and 2 pF, against vdda ripple. After a 1 us supply ramp with the clock held low, the code-6 residue is still moving 23 cycles into the run at every corner, and the start-up bench reports it unsettled. The follower bench alone showed the same slow recovery of the bias loop (S still 1 % off 3.5 us after the ramp). Open: the filters need a bypass at power-up, as the ibias filter already has.
+The second sizing of the followers filters their bias lines through about 1 Mohm and 2 pF, against vdda ripple. After a 1 us supply ramp with the clock held low, the code-6 residue is still moving 23 cycles into the run at every corner, and the start-up bench reports it unsettled.
+
+A run of the start-up deck at tt with the bias nodes saved (after the bootstrap fix, reltol 1e-4) shows why. Twenty-one cycles after the ramp the P follower's sink gate (nsink) has reached only 0.115 V and its cascode bias 0.30 V, and the filtered mirror gates (ibf) sit at 0.63 V against 0.52 V on ibias, so the followers are still starved. The N followers' outputs sit at ground, the P replica's output at 0.83 V instead of vrefp, the bias loop's vgp is still moving, and the code-6 residue reads +0.32 V and rises by about 10 mV a cycle. The filters' time constants (about 1.3 to 1.6 us) alone need some 12 us to settle to 0.05 % FS, against the 3.2 us that 64 cycles allow.
+
+Status. Open, and listed under startup. Every slow filter needs a bypass until the bias loop is in range, as the ibias filter already has for large steps (XMSU), and the release must wait for the loop rather than for the supply detector alone.

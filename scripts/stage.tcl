@@ -115,7 +115,7 @@ proc stage::cmfb_level {} {
     set deck [join [list \
         "* OTA bias, replica level of the CMFB line" \
         [spice::preamble {}] \
-        "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" "Vcm vcm 0 0.56" \
+        "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" "Vcm vcm 0 [volts $::stage::vcm]" \
         "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
         "Vcmfb cmfb 0 {vdd/2}" \
         "Xcore vdda vssa ibias vcm vcm outp outn cmfb cmref tusra_ota_core" \
