@@ -157,11 +157,8 @@ proc measure::rejection_db {supply_amplitude residues bin} {
     return $worst
 }
 
-# phase margin from a loop gain: frequency, magnitude (dB) and phase (deg) lists
-proc measure::phase_margin_deg {freqs mags phases} {
-    pairs phase_margin $freqs $mags
-    pairs phase_margin $freqs $phases
-    if {[lindex $mags 0] <= 0} { error "phase_margin: loop gain below 0 dB at the lowest frequency" }
+# phase in degrees without jumps of 360
+proc measure::unwrap {phases} {
     set unwrapped {}
     set previous {}
     set offset 0.0
@@ -173,6 +170,15 @@ proc measure::phase_margin_deg {freqs mags phases} {
         set previous [expr {$phase + $offset}]
         lappend unwrapped $previous
     }
+    return $unwrapped
+}
+
+# phase margin from a loop gain: frequency, magnitude (dB) and phase (deg) lists
+proc measure::phase_margin_deg {freqs mags phases} {
+    pairs phase_margin $freqs $mags
+    pairs phase_margin $freqs $phases
+    if {[lindex $mags 0] <= 0} { error "phase_margin: loop gain below 0 dB at the lowest frequency" }
+    set unwrapped [unwrap $phases]
     # reference: the nearest multiple of 180 degrees to the low-frequency phase
     set start [expr {180.0 * round([lindex $unwrapped 0] / 180.0)}]
     for {set i 1} {$i < [llength $freqs]} {incr i} {
@@ -196,18 +202,7 @@ proc measure::phase_margin_deg {freqs mags phases} {
 proc measure::band_margins {freqs mags phases} {
     pairs band_margins $freqs $mags
     pairs band_margins $freqs $phases
-    # unwrapped phase
-    set unwrapped {}
-    set previous {}
-    set offset 0.0
-    foreach phase $phases {
-        if {$previous ne {}} {
-            while {$phase + $offset - $previous > 180} { set offset [expr {$offset - 360}] }
-            while {$phase + $offset - $previous < -180} { set offset [expr {$offset + 360}] }
-        }
-        set previous [expr {$phase + $offset}]
-        lappend unwrapped $previous
-    }
+    set unwrapped [unwrap $phases]
 
     # reference at the peak
     set peak 0

@@ -145,6 +145,9 @@ test pm-4 {no crossing fails} -body {
     measure::phase_margin_deg {1 10} {30 20} {0 -10}
 } -returnCodes error -match glob -result {*no unity-gain crossing*}
 
+test unwrap-1 {a jump through 180 degrees is taken out} -body {
+    measure::unwrap {170 -170 -150 170}
+} -result {170.0 190.0 210.0 170.0}
 test band-1 {a loop above 0 dB within a band gets a margin at each crossing} -body {
     set margins [measure::band_margins {1e6 2e6 4e6 8e6 16e6} {-3 -1 1 -1 -3} {60 40 0 -50 -60}]
     lmap value $margins { format %.4g $value }

@@ -49,7 +49,7 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 `signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The run recorded above took 4013 s on 8 cores. The supply-rejection run needs about an hour of CPU for each of its ten samples, more than CI can give, so CI stops each sample at its time limit and the row stays open; `make psrr` runs it whole (sweeps/tusra.toml raises every time limit).
+CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about five CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it (its last run took 70 minutes with five samples at a time). Its last run is recorded in the results.
 
 ## Layout of the repository
 
