@@ -30,7 +30,7 @@ Status. Open, and listed in signoff/pending. The specification fixes a telescopi
 Settling against a drifting reference
 -------------------------------------
 
-The settling bench compares a 20 MS/s conversion with the same input converted with a 525 ns charge transfer. In a first run at tt (``make sim BENCH=settling``, before the comparator and follower updates) the two differed by +0.70 mV (residue +0.39 V) and +0.92 mV (residue -0.39 V), 0.115 % of full scale; the full sign-off run of commit 50a58d3 gives 0.25 % at tt and 2.30 % at ss_hot. Both differences have the same sign, so the fast conversions are not simply short of their final value: the long conversions move by about 0.8 mV in the same direction whatever the code. The likely causes are charge leaking from the floating nodes over the long phase (battery capacitors, virtual grounds, CMFB line) and the bias loop acting on the replicas while their gates float. Open, and listed in signoff/pending.
+The settling bench compares a 20 MS/s conversion with the same input converted with a 525 ns charge transfer. In a first run at tt (``make sim BENCH=settling``, before the comparator and follower updates) the two differed by +0.70 mV (residue +0.39 V) and +0.92 mV (residue -0.39 V), 0.115 % of full scale; the full sign-off run of commit 50a58d3 gives 0.25 % at tt and 2.30 % at ss_hot. Both differences have the same sign, so the fast conversions are not simply short of their final value: the long conversions move by about 0.8 mV in the same direction whatever the code. The likely causes are charge leaking from the floating nodes over the long phase (battery capacitors, virtual grounds, CMFB line) and the bias loop acting on the replicas while their gates float. With a converged start and the bootstrap fix, the full sign-off run of commit f119f36 gives 0.081 % at tt, 0.40 at ss_cold, 0.18 at ss_hot and 0.13 at ff_hot. Open, and listed in signoff/pending.
 
 Noise above its budget
 ----------------------
@@ -85,7 +85,9 @@ From the converged start at tt, the output common mode read on phi2e was 0.555, 
 Residue collapse at ff_hot
 --------------------------
 
-At ff_hot (1.32 V, 85 C) the gain bench measures a slope 85 % off and the settling bench sees no full-scale residue: the OTA's stack leaves the output no room below vcm there (the input pair's Vgs is only 0.28 V, so the tail and the cascodes sit high), and the residue is clipped. The transfer bench's largest residue, 59 mV, meets its 400 mV limit only because the residue is compressed, not because the stage works. Open: the OTA's headroom at ff_hot is tied to the virtual-ground common mode (see the first note).
+In the full sign-off run of commit 50a58d3, at ff_hot (1.32 V, 85 C), the gain bench measured a slope 85 % off and the settling bench saw no full-scale residue: the OTA's stack leaves the output no room below vcm there (the input pair's Vgs is only 0.28 V, so the tail and the cascodes sit high), and the residue is clipped. The transfer bench's largest residue, 59 mV, meets its 400 mV limit only because the residue is compressed, not because the stage works. Open: the OTA's headroom at ff_hot is tied to the virtual-ground common mode (see the first note).
+
+Later. In the full sign-off run of commit f119f36, which starts from a converged operating point and has the bootstrap fix, ff_hot gives 1.74 % of gain error and a largest residue of 311 mV, so the collapse is gone. The two changes were not run apart at ff_hot, so which of them removed it is not known. The OTA's headroom at ff_hot is still thin, and the OTA bench has not yet been run with its outputs held at the ends of the residue range.
 
 Slow start-up after the follower rework
 ---------------------------------------

@@ -19,24 +19,24 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet) and was made by one full sign-off run, `make signoff` on a clean clone at commit 50a58d3 on 2026-12-20, which ended in SIGNOFF OPEN. Rows that miss are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet). All but supply rejection were made by one full sign-off run, `.ci/run` on a clean clone of commit f119f36 on 2026-12-21, which ended in SIGNOFF OPEN after 1930 s on 8 cores. Supply rejection comes from `make psrr` on the same circuits the same day. Every transient figure starts from a converged operating point, but after a single warm-up conversion, which does not yet leave the output common mode settled (see the design notes). Rows that miss are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residue error at the code centres | <= 20 mV | 5.6 | | | |
-| Largest residue over 95 % of the range | <= 400 mV | 315 | no operating point | 319 | 59 (residue clipped) |
+| Residue error at the code centres | <= 20 mV | 1.7 | | | |
+| Largest residue over 95 % of the range | <= 400 mV | 318 | 319 | 319 | 311 |
 | Feedback factor ratio (0.388 against 0.189) | >= 1.8 | 2.05 | | | |
-| Settling error | <= 0.05 % FS | 0.25 | no operating point | 2.30 | no full-scale residue |
-| Static gain error | <= 0.5 % | 2.11 | no operating point | 5.61 | 85 |
+| Settling error | <= 0.05 % FS | 0.081 | 0.404 | 0.175 | 0.126 |
+| Static gain error | <= 0.5 % | 1.84 | 1.55 | 2.25 | 1.74 |
 | Input noise at 85 C, estimate | <= 170 uVrms | 190 | 171 | 171 | 200 |
-| Supply rejection, 10 samples | >= 46 dB | not run to the end in CI | | | |
-| Threshold error, 10 samples | <= 50 mV | 29 | 43 (4 samples ran) | 27 | 37 |
-| Power | <= 6 mW | 2.42 | | | |
-| Phase margin, worst loop | >= 45 deg | 75.5 | no operating point | 75.0 | 76.8 |
+| Supply rejection, 10 samples (`make psrr`) | >= 46 dB | 42.7 to 49.9 | | | |
+| Threshold error, 10 samples | <= 50 mV | 29 | 43 | 27 | 37 |
+| Power | <= 6 mW | 2.28 | | | |
+| Phase margin, worst loop | >= 45 deg | 75.5 | 74.1 | 75.1 | 76.8 |
 | Start-up cycles after a 1 us ramp | <= 64 | not settled in 24 | not settled in 24 | not settled in 24 | not settled in 24 |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
-The stage works at typical: the residue sits within 5.6 mV of its ideal value at every code centre and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error, and it clips the residue at ff_hot; the whole stage finds no operating point at ss_cold; settling, noise, start-up and supply rejection miss. The design notes in doc/design_notes.rst give the cause of each miss.
+The stage now converts at every corner. The residue sits within 1.7 mV of its ideal value at every code centre at tt, the largest residue over the range stays near 0.32 V at all four corners, and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error of 1.5 to 2.3 %. Settling, noise and supply rejection miss, and after a supply ramp the followers' bias filters keep the stage from settling within 24 cycles. The design notes in doc/design_notes.rst give the cause of each miss.
 
 ## Use
 
@@ -49,7 +49,7 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 `signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about five CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it (its last run took 70 minutes with five samples at a time). Its last run is recorded in the results.
+CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about five CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it. Its last run took 70 minutes with five samples at a time, and its figures are in the table above.
 
 ## Layout of the repository
 
