@@ -173,6 +173,18 @@ proc measure::unwrap {phases} {
     return $unwrapped
 }
 
+# frequency and phase where the gain passes 0 dB between points i - 1 and i
+proc measure::crossing {freqs mags unwrapped i} {
+    set m0 [lindex $mags [expr {$i - 1}]]
+    set m1 [lindex $mags $i]
+    set fraction [expr {double($m0) / ($m0 - $m1)}]
+    set f0 [lindex $freqs [expr {$i - 1}]]
+    set f1 [lindex $freqs $i]
+    set p0 [lindex $unwrapped [expr {$i - 1}]]
+    set p1 [lindex $unwrapped $i]
+    return [list [expr {$f0 * pow(double($f1) / $f0, $fraction)}] [expr {$p0 + $fraction * ($p1 - $p0)}]]
+}
+
 # phase margin from a loop gain: frequency, magnitude (dB) and phase (deg) lists
 proc measure::phase_margin_deg {freqs mags phases} {
     pairs phase_margin $freqs $mags
@@ -185,10 +197,7 @@ proc measure::phase_margin_deg {freqs mags phases} {
         set m0 [lindex $mags [expr {$i - 1}]]
         set m1 [lindex $mags $i]
         if {$m0 > 0 && $m1 <= 0} {
-            set fraction [expr {double($m0) / ($m0 - $m1)}]
-            set p0 [lindex $unwrapped [expr {$i - 1}]]
-            set p1 [lindex $unwrapped $i]
-            set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+            lassign [crossing $freqs $mags $unwrapped $i] frequency phase
             return [expr {180.0 - abs($start - $phase)}]
         }
     }
@@ -217,13 +226,7 @@ proc measure::band_margins {freqs mags phases} {
         set m0 [lindex $mags [expr {$i - 1}]]
         set m1 [lindex $mags $i]
         if {($m0 > 0) == ($m1 > 0)} { continue }
-        set fraction [expr {double($m0) / ($m0 - $m1)}]
-        set f0 [lindex $freqs [expr {$i - 1}]]
-        set f1 [lindex $freqs $i]
-        set p0 [lindex $unwrapped [expr {$i - 1}]]
-        set p1 [lindex $unwrapped $i]
-        set frequency [expr {$f0 * pow($f1 / $f0, $fraction)}]
-        set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
+        lassign [crossing $freqs $mags $unwrapped $i] frequency phase
         lappend margins $frequency [expr {180.0 - abs($reference - $phase)}]
     }
     return $margins
