@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing Tusra, with its cause and what was done about it.
+Each note records a failure met while designing Tusra, with its cause and what was done about it. No block is drawn yet, so every figure here comes from the schematic.
 
 OTA open-loop gain below the plan
 ---------------------------------
@@ -59,7 +59,7 @@ At ss_cold (-40 C, 1.08 V) ngspice found no operating point for the whole stage:
 
 Cause. In tracking, several nodes hold charge only: the boost capacitors of the input and top-plate switches (on, so nothing ties them to a rail), the next stage's capacitors behind their open switch, and the CMFB line, which sits on capacitors in every phase. With the switches' gates still low in the first iterations the matrix is singular at the bottom plates, and at ss_cold the default sparse solver produced NaN at every node during gmin stepping.
 
-Fix. Every stage deck states the level each of those nodes holds in steady tracking: the boost tops and gates at the input plus vddd, the next stage's capacitors and the shorted outputs at vcm, and the CMFB line at the OTA's replica level cmref, which a short operating point of the OTA's bias branch gives at the corner under test. Stage transients use KLU. A run whose log shows "Transient op started" now fails. With both, four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) start from a converged operating point at all four corners. The start-up bench begins with every such node empty, because its supplies start at zero.
+Fix. Every stage deck states the level each of those nodes holds in steady tracking: the boost tops and gates at the input plus vddd, the next stage's capacitors and the shorted outputs at vcm, and the CMFB line at the OTA's replica level cmref, which a short operating point of the OTA's bias branch gives at the corner under test. Stage transients use KLU. A run whose log shows "Transient op started" now fails. With both, four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) start from a converged operating point at all four corners. The start-up bench is the exception. With every supply at zero Newton finds no solution at all among the unbiased devices (gmin and source stepping fail even there), so that deck starts the transient from 0 V on every node (uic), which is the exact state of an unpowered stage, and its 20 uA bias sink ramps with the supplies instead of pulling an unpowered ibias 20 V below ground.
 
 Sub-ADC operating point at ss_cold
 ----------------------------------
