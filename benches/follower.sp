@@ -30,15 +30,16 @@ VGN vgn_s 0 dc 0.62
 RGP vgp_s vgp 100
 RGN vgn_s vgn 100
 
-XP vdda_p 0 ibias vx_p outp vgp phi1 phi1_b tusra_follower_p
-XN vdda_n 0 ibias vx_n outn vgn phi1 phi1_b tusra_follower_n
+* powered up: the bypass switches of the bias filters held open
+XP vdda_p 0 ibias vx_p outp vgp phi1 phi1_b 0 vdda_p tusra_follower_p
+XN vdda_n 0 ibias vx_n outn vgn phi1 phi1_b 0 vdda_n tusra_follower_n
 
 * noise copies: gates held on the battery capacitors as in phi2, output into
 * nine C1 units through the multiplexer's on-resistance
 VOPEN phi_open 0 dc 0
 VSHUT phi_shut 0 dc {vdig}
-XPQ vdda 0 ibias vx outp_quiet vgp phi_open phi_shut tusra_follower_p
-XNQ vdda 0 ibias vx outn_quiet vgn phi_open phi_shut tusra_follower_n
+XPQ vdda 0 ibias vx outp_quiet vgp phi_open phi_shut 0 vdda tusra_follower_p
+XNQ vdda 0 ibias vx outn_quiet vgn phi_open phi_shut 0 vdda tusra_follower_n
 RHOLDP xpq.gate vgp 100meg noisy=0
 RHOLDN xnq.gate vgn 100meg noisy=0
 RLOADP outp_quiet loadp 200

@@ -25,19 +25,19 @@ RPHI2 phi2_s phi2 50
 RPHI2B phi2_b_s phi2_b 50
 
 * loop and replicas; the series sources open each loop for the ac analysis
-XREF vdda 0 ibias vcm vrefp vrefm sensep sensen vgp vgn tusra_refbias
-XREPP vdda 0 ibias vcm sensep_rep vgp phi1 phi1_b tusra_follower_p
-XREPN vdda 0 ibias vcm sensen_rep vgn phi1 phi1_b tusra_follower_n
+XREF vdda 0 ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias
+XREPP vdda 0 ibias vcm sensep_rep vgp phi1 phi1_b pup pup_b tusra_follower_p
+XREPN vdda 0 ibias vcm sensen_rep vgn phi1 phi1_b pup pup_b tusra_follower_n
 VBRKP sensep_rep sensep dc 0 ac 0
 VBRKN sensen_rep sensen dc 0 ac 0
 
 * main followers of both sides, virtual grounds at vcm
 VX vx_s 0 dc 0.56
 RX vx_s vx 50
-XMAINP1 vdda 0 ibias vx outp1 vgp phi1 phi1_b tusra_follower_p
-XMAINN1 vdda 0 ibias vx outn1 vgn phi1 phi1_b tusra_follower_n
-XMAINP2 vdda 0 ibias vx outp2 vgp phi1 phi1_b tusra_follower_p
-XMAINN2 vdda 0 ibias vx outn2 vgn phi1 phi1_b tusra_follower_n
+XMAINP1 vdda 0 ibias vx outp1 vgp phi1 phi1_b pup pup_b tusra_follower_p
+XMAINN1 vdda 0 ibias vx outn1 vgn phi1 phi1_b pup pup_b tusra_follower_n
+XMAINP2 vdda 0 ibias vx outp2 vgp phi1 phi1_b pup pup_b tusra_follower_p
+XMAINN2 vdda 0 ibias vx outn2 vgn phi1 phi1_b pup pup_b tusra_follower_n
 
 * nine C1 units on one P and one N follower, precharged in phi1
 VPREP prep 0 dc 0.36

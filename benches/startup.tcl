@@ -3,12 +3,18 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-set after 24
+# The power-up sequence of the reference bias loop lets its filters go 1.1 to 1.6 us
+# after the ramp at the four corners (tusra_refbias), so 56 cycles leave room for the
+# residue to settle after that and for the eight cycles that show it stays settled.
+set after 56
 set tolerance [expr {0.0005 * $measure::full_scale}]
 
 # Both supplies ramp over 1 us with clk held low, so the bias loops, the CMFB
 # and every boost capacitor start from nothing when the first conversion runs.
 stage::clocking [concat {1e-6} [lrepeat $after 50e-9]] 25e-9
+# The figure compares conversions of one run with each other; at tt reltol 1e-3 with
+# 1 ns steps gave the same count as 1e-4 with 200 ps within one cycle (doc/cpu_budget.rst).
+stage::precision 1e-3 1e-9
 set vins [lrepeat [expr {$after + 1}] 0.3]
 # The bias sink ramps with them: a current fed back into the pin cancels the fixture's
 # 20 uA at zero, because a full sink on an unpowered chip drives ibias 20 V below ground.

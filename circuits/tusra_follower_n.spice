@@ -1,5 +1,5 @@
 * tusra_follower_n
-.subckt tusra_follower_n vdda vssa ibias vx out vg phi1 phi1_b
+.subckt tusra_follower_n vdda vssa ibias vx out vg phi1 phi1_b pup pup_b
 
 * battery capacitor and gate switch
 XCB gate vx cap_cmim w=25.77u l=25.77u
@@ -27,8 +27,12 @@ XMB2 pcas nbias vssa vssa sg13_lv_nmos w=4u l=1u
 XMB2D pcas pcas vdda vdda sg13_lv_pmos w=1u l=3u
 XMCP vdda pcas vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 
-* ibias filter referred to vdda
+* ibias filter referred to vdda; XMBFN and XMBFP short XRF while pup is high
+* (ibias sits at 0.35 V at ss, too low for the PMOS alone). The cascode bias
+* has no filter of its own.
 XRF ibias ibf vssa rhigh w=0.5u l=92u
 XMCF vdda ibf vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 XMSU ibias ibias ibf vdda sg13_lv_pmos w=1u l=0.5u
+XMBFN ibias pup ibf vssa sg13_lv_nmos w=1u l=0.13u
+XMBFP ibias pup_b ibf vdda sg13_lv_pmos w=1u l=0.13u
 .ends

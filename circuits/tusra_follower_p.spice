@@ -1,5 +1,5 @@
 * tusra_follower_p
-.subckt tusra_follower_p vdda vssa ibias vx out vg phi1 phi1_b
+.subckt tusra_follower_p vdda vssa ibias vx out vg phi1 phi1_b pup pup_b
 
 * battery capacitor and gate switch
 XCB gate vx cap_cmim w=25.77u l=25.77u
@@ -36,6 +36,9 @@ XMB1D nbias nbias bdeg vssa sg13_lv_nmos w=12u l=2u
 XRB bdeg vssa vssa rppd w=1u l=10u
 XRN nbias nsink vssa rhigh w=0.5u l=300u
 XCN nsink vssa cap_cmim w=36u l=36u
+* power-up bypass of XRN while pup is high; nbias sits near 0.35 V, so an
+* NMOS alone has its full drive
+XMBN nbias pup nsink vssa sg13_lv_nmos w=1u l=0.13u
 
 * cascode bias, 10 uA replica of the fold near 0.3 V, filtered to vssa
 XMB3 vgen ibf vdda vdda sg13_lv_pmos w=2u l=1u
@@ -43,12 +46,20 @@ XMB3D vgen vgen rep vssa sg13_lv_nmos w=4u l=0.5u
 XRR rep vssa vssa rppd w=0.5u l=52u
 XRV vgen vcas vssa rhigh w=0.5u l=300u
 XMCV vssa vcas vssa vssa sg13_lv_nmos w=32u l=4u ng=8
+* power-up bypass of XRV, a transmission gate: vgen sits at 0.45 to 0.65 V,
+* where neither device alone is fully on at ss_cold and 1.08 V
+XMBVN vgen pup vcas vssa sg13_lv_nmos w=1u l=0.13u
+XMBVP vgen pup_b vcas vdda sg13_lv_pmos w=1u l=0.13u
 
 * ibias filter referred to vdda
 * The mirrors see ibias through RC, so current ripple from the source's own
 * resistance is cut at 1.25 MHz. Short fingers keep the MOS capacitor's
-* channel resistance, and its noise, low. XMSU bypasses XRF at power-up.
+* channel resistance, and its noise, low. XMSU pulls ibf down from vdda as the
+* supply rises. XMBFN and XMBFP short XRF while pup is high: ibias sits 0.73 V
+* below vdda at ss (0.35 V), too low for the PMOS alone.
 XRF ibias ibf vssa rhigh w=0.5u l=92u
 XMCF vdda ibf vdda vdda sg13_lv_pmos w=96u l=4u ng=24
 XMSU ibias ibias ibf vdda sg13_lv_pmos w=1u l=0.5u
+XMBFN ibias pup ibf vssa sg13_lv_nmos w=1u l=0.13u
+XMBFP ibias pup_b ibf vdda sg13_lv_pmos w=1u l=0.13u
 .ends

@@ -1,5 +1,5 @@
 * tusra_refbias
-.subckt tusra_refbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn
+.subckt tusra_refbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b
 
 * bias, 2.5 uA branches
 XMB1 nb ibias vdda vdda sg13_lv_pmos w=0.5u l=1u
@@ -61,11 +61,41 @@ XMI1N clamp_b det vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 XMI2P clamp clamp_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XMI2N clamp clamp_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
-* start-up clamps
+* start-up clamps, held by hold for a while after the detector lets go
 * vgp is parked at vrefm, not vcm: from vcm the P replica would rise to vdda
 * at ss_cold, pinch the pair and hold the loop in a second stable state.
-XMCPN vgp clamp vrefm vssa sg13_lv_nmos w=1u l=0.13u
-XMCPP vgp clamp_b vrefm vdda sg13_lv_pmos w=1u l=0.13u
-XMCNN vgn clamp vcm vssa sg13_lv_nmos w=1u l=0.13u
-XMCNP vgn clamp_b vcm vdda sg13_lv_pmos w=1u l=0.13u
+XMCPN vgp hold vrefm vssa sg13_lv_nmos w=1u l=0.13u
+XMCPP vgp hold_b vrefm vdda sg13_lv_pmos w=1u l=0.13u
+XMCNN vgn hold vcm vssa sg13_lv_nmos w=1u l=0.13u
+XMCNP vgn hold_b vcm vdda sg13_lv_pmos w=1u l=0.13u
+
+* power-up sequence, two timers in a chain
+* A free loop winds up while the supply rises and the replicas are starved (at
+* ss_cold vgn ran to ground and took 2 us to come back), and the followers' bias
+* filters, once their input has moved, need microseconds. So the loops stay
+* parked (hold) until ibias and the mirrors are up, and the filters stay bypassed
+* (pup) until ibias, loaded by the six filter capacitors, has settled to about a
+* millivolt. After a 1 us ramp of the whole stage hold falls at 1.3 to 1.4 us and
+* pup at 2.5 to 2.8 us over the four corners. Each timer is a long, weak copy of
+* ibias charging a MIM capacitor up to the threshold of an inverter whose long
+* devices limit its crowbar current while the ramp is slow; each is emptied while
+* the stage before it is active, so the chain restarts if the supply dips.
+XMTSA tmra ibias vdda vdda sg13_lv_pmos w=0.5u l=8u
+XMTRA tmra clamp vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XCTA tmra vssa cap_cmim w=14u l=14u
+XMTA1P hold_w tmra vdda vdda sg13_lv_pmos w=0.5u l=1u
+XMTA1N hold_w tmra vssa vssa sg13_lv_nmos w=0.5u l=1u
+XMTA2P hold_b hold_w vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMTA2N hold_b hold_w vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XMTA3P hold hold_b vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMTA3N hold hold_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XMTSB tmrb ibias vdda vdda sg13_lv_pmos w=0.5u l=14u
+XMTRB tmrb hold vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XCTB tmrb vssa cap_cmim w=20u l=20u
+XMTB1P pup_w tmrb vdda vdda sg13_lv_pmos w=0.5u l=1u
+XMTB1N pup_w tmrb vssa vssa sg13_lv_nmos w=0.5u l=1u
+XMTB2P pup_b pup_w vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMTB2N pup_b pup_w vssa vssa sg13_lv_nmos w=0.5u l=0.13u
+XMTB3P pup pup_b vdda vdda sg13_lv_pmos w=1u l=0.13u
+XMTB3N pup pup_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 .ends

@@ -20,15 +20,15 @@ Xmux vddd vssd inp inn vcm outp outn vxp vxn refup_p refdn_p refup_n refdn_n gin
 Xota vdda vssa ibias vxp vxn outp outn vcm phi1 phi1_b phi2 phi2_b tusra_ota
 
 * virtual ground reference followers
-Xupp vdda vssa ibias vxp refup_p vgp phi1 phi1_b tusra_follower_p
-Xdnp vdda vssa ibias vxp refdn_p vgn phi1 phi1_b tusra_follower_n
-Xupn vdda vssa ibias vxn refup_n vgp phi1 phi1_b tusra_follower_p
-Xdnn vdda vssa ibias vxn refdn_n vgn phi1 phi1_b tusra_follower_n
+Xupp vdda vssa ibias vxp refup_p vgp phi1 phi1_b pup pup_b tusra_follower_p
+Xdnp vdda vssa ibias vxp refdn_p vgn phi1 phi1_b pup pup_b tusra_follower_n
+Xupn vdda vssa ibias vxn refup_n vgp phi1 phi1_b pup pup_b tusra_follower_p
+Xdnn vdda vssa ibias vxn refdn_n vgn phi1 phi1_b pup pup_b tusra_follower_n
 
 * follower bias loop with its clocked replicas
-Xrepp vdda vssa ibias vcm sensep vgp phi1 phi1_b tusra_follower_p
-Xrepn vdda vssa ibias vcm sensen vgn phi1 phi1_b tusra_follower_n
-Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn tusra_refbias
+Xrepp vdda vssa ibias vcm sensep vgp phi1 phi1_b pup pup_b tusra_follower_p
+Xrepn vdda vssa ibias vcm sensen vgn phi1 phi1_b pup pup_b tusra_follower_n
+Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias
 
 * sub-ADC: d(k) is high when inp - inn lies above threshold k
 Xladder vdda vssa ibias vrefp vrefm tap_h1 tap_l1 tap_h3 tap_l3 tap_h5 tap_l5 tusra_ladder

@@ -96,4 +96,10 @@ The second sizing of the followers filters their bias lines through about 1 Mohm
 
 A run of the start-up deck at tt with the bias nodes saved (after the bootstrap fix, reltol 1e-4) shows why. Twenty-one cycles after the ramp the P follower's sink gate (nsink) has reached only 0.115 V and its cascode bias 0.30 V, and the filtered mirror gates (ibf) sit at 0.63 V against 0.52 V on ibias, so the followers are still starved. The N followers' outputs sit at ground, the P replica's output at 0.83 V instead of vrefp, the bias loop's vgp is still moving, and the code-6 residue reads +0.32 V and rises by about 10 mV a cycle. The filters' time constants (about 1.3 to 1.6 us) alone need some 12 us to settle to 0.05 % FS, against the 3.2 us that 64 cycles allow.
 
-Status. Open, and listed under startup. Every slow filter needs a bypass until the bias loop is in range, as the ibias filter already has for large steps (XMSU), and the release must wait for the loop rather than for the supply detector alone.
+Fix, in three attempts, each a run of the start-up deck at all four corners with the bias nodes saved (40 to 56 cycles after the ramp):
+
+1. Each follower's filters got bypass switches, driven by a signal pup from a timer in the reference bias loop that starts when its supply detector lets go. The residue then moved toward its final value, but at ss_cold the N loop, free during the ramp while its replica was starved, had run vgn to ground, and it took 2 us to come back; the code-6 residue still read -4 mV after 40 cycles. The PMOS switch across the ibias filter also stayed off at the ss corners, where ibias sits only 0.35 V above ground.
+2. A second timer now holds both loops at their parking levels (hold) until ibias and the mirrors are up, and pup follows hold. The bypass across the ibias and cascode-bias filters became a transmission gate. Start-up then took 32 to 37 cycles (reltol 1e-4, 44 cycles), but at every corner the residue still drifted by 1 to 2 mV after pup fell: ibias, loaded by the six filter capacitors (about 30 pF), had not settled when the filters were let go, and the filters carried the rest of its error away with their own 1.1 to 1.6 us.
+3. The second timer is about 1.6 times longer: after a 1 us ramp hold falls at 1.3 to 1.4 us and pup at 2.5 to 2.8 us.
+
+With the third setting the start-up deck counts 37 cycles at tt, 34 at ss_cold, 43 at ss_hot and 30 at ff_hot (reltol 1e-3, 1 ns steps, 56 cycles), against the limit of 64. What remains after pup falls is a drift of about 1 mV over a microsecond: the ibias filter's capacitor is a MOS device whose gate current (2.5 nA at tt and 10 nA at ff_hot at 0.65 V, from an operating point of the device alone) puts the filtered node 0.6 to 2.4 mV off ibias through the filter's resistor in steady state, and when the bypass opens the node moves there with the filter's time constant. The bias loop takes the drift out, since the replicas drift alike.

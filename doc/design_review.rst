@@ -77,3 +77,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors, the next stage's capacitors, the CMFB line at the replica level), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. The warm-up check (held residue repeating within 0.01 % FS) is not built yet, and neither is the recorded comparison of both solvers at tt.
      - ``spice::check_log`` in every bench run; ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run.
+   * - G9
+     - The followers' bias filters (about 1 Mohm and 2 pF) had no bypass at power-up, and the code-6 residue still moved 23 cycles after a 1 us ramp at every corner.
+     - medium
+     - Two timers in the reference bias loop, started by its supply detector: hold parks both loops until ibias and the mirrors are up, and pup, which lasts longer, bypasses every follower filter (ibias, sink and cascode bias) until ibias has settled to about a millivolt. The remaining drift after pup falls comes from the filter capacitor's gate current (design notes, slow start-up).
+     - ``startup`` at every corner, 56 cycles after the ramp. The output common mode is not yet checked there.

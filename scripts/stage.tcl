@@ -133,7 +133,8 @@ proc stage::cmref_from_log {log supply} {
 
 # Charge-holding nodes in tracking, at the level each holds in steady state: the
 # input and top-plate boost capacitors (on), the next stage's capacitors (open), the
-# CMFB line, and the shorted outputs at vcm.
+# power-up timers' capacitors (run out to vdda), the CMFB line, and the shorted
+# outputs at vcm.
 proc stage::initial_state {vin0 start cmfb} {
     variable vcm
     variable input_cm
@@ -146,6 +147,7 @@ proc stage::initial_state {vin0 start cmfb} {
         lappend lines ".ic v(xstage.$node)=\{$level+vdig\}"
     }
     lappend lines ".ic v(loadp)=$vcm v(loadn)=$vcm v(outp)=$vcm v(outn)=$vcm"
+    lappend lines ".ic v(xstage.xrefbias.tmra)=\{vdd\} v(xstage.xrefbias.tmrb)=\{vdd\}"
     lappend lines ".ic v(xstage.xota.cmfb)=[volts $cmfb]"
     return [join $lines \n]
 }

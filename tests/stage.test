@@ -53,6 +53,10 @@ test start-1 {tracking starts with the boost capacitors charged above each input
     set lines [split [stage::initial_state 0.2 steady 0.78] \n]
     list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
 } -result {{.ic v(xstage.xbootinp.top)={0.66+vdig}} {.ic v(xstage.xbootinn.top)={0.46+vdig}} {.ic v(xstage.xboottop.top)={0.56+vdig}} {.ic v(xstage.xota.cmfb)=0.78}}
+test start-6 {the power-up timers start run out, so the filters are in and the loops free} -body {
+    set lines [split [stage::initial_state 0.2 steady 0.78] \n]
+    lsearch -inline $lines {*tmra*}
+} -result {.ic v(xstage.xrefbias.tmra)={vdd} v(xstage.xrefbias.tmrb)={vdd}}
 test start-2 {the input common mode moves both input boosts} -body {
     stage::input_offset -0.02
     set lines [split [stage::initial_state 0.0 steady 0.7] \n]
