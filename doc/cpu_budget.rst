@@ -29,9 +29,9 @@ A clock cycle of the whole stage holds about 1,100 PSP transistors, 60 % of them
 
 The same deck at ss_hot, ss_cold and ff_hot (reltol 1e-4, 200 ps) took 105 to 118 s. Before the operating point converged, the first typical runs cost 39 s a cycle at reltol 1e-3 and about 55 s at 1e-4 under the default solver.
 
-The transfer bench therefore runs at reltol 1e-3 with 1 ns steps, because its limit of 20 mV at the code centres is far coarser than 0.1 mV. Settling, gain and start-up resolve 0.05 % of full scale (0.4 mV) and stay at 1e-4 and 200 ps. So does psrr: on one sample at tt, 65 conversions gave 52.4 dB of rejection at reltol 1e-3 with 1 ns steps (766 CPU-s) against 50.6 dB at 1e-4 with 200 ps (1,756 CPU-s), because the tone reaches the residue with only about 0.1 mV, no more than the looser tolerance's own error. Both runs predate the bootstrap fix of the design notes.
+The transfer bench therefore runs at reltol 1e-3 with 1 ns steps, because its limit of 20 mV at the code centres is far coarser than 0.1 mV. Settling and gain resolve 0.05 % of full scale (0.4 mV) against another run and stay at 1e-4 and 200 ps. Start-up compares the conversions of one run with each other, and runs at 1e-3 with 1 ns steps: with the power-up timers of the second attempt in the design notes (slow start-up), two runs of its deck at tt over 44 cycles counted 33 cycles at 1e-4 with 200 ps and 32 at 1e-3 with 1 ns, with final residues of -0.645 and -0.637 mV. So does psrr: on one sample at tt, 65 conversions gave 52.4 dB of rejection at reltol 1e-3 with 1 ns steps (766 CPU-s) against 50.6 dB at 1e-4 with 200 ps (1,756 CPU-s), because the tone reaches the residue with only about 0.1 mV, no more than the looser tolerance's own error. Both runs predate the bootstrap fix of the design notes.
 
-Each bench's cost in the full sign-off run of commit f119f36 (``.ci/run`` on a clean clone, 8 cores), read from the start and end of each run's folder:
+Each bench's cost in the full sign-off run of commit f5f2cf6 (``.ci/run`` on a clean clone, 8 cores), read from the first and last file of each run's folder:
 
 .. list-table::
    :header-rows: 1
@@ -43,43 +43,43 @@ Each bench's cost in the full sign-off run of commit f119f36 (``.ci/run`` on a c
      - Longest run
    * - transfer
      - 4 corners
-     - 10 conversions, then 4 bisection passes of 7 (reltol 1e-3, 1 ns)
-     - 35 min
-     - 9.3 min
+     - 10 conversions, then 4 bisection passes of 7 (reltol 1e-3, 1 ns; one ss_cold pass again at 1e-4)
+     - 40 min
+     - 13.1 min
    * - settling
      - 4 corners
      - 5 cycles of 50 ns and 2 of 550 ns
-     - 20 min
-     - 5.2 min
+     - 22 min
+     - 5.8 min
    * - gain
      - 4 corners
      - 15 cycles of 250 ns
      - 41 min
-     - 10.5 min
+     - 10.8 min
    * - startup
      - 4 corners
-     - a 1 us ramp, then 24 cycles
-     - 49 min
-     - 12.8 min
+     - a 1 us ramp, then 56 cycles (reltol 1e-3, 1 ns)
+     - 46 min
+     - 11.7 min
    * - settling and gain at the input common-mode limits
      - ss_cold, 2 each
      - as settling and gain
      - 31 min
-     - 10.9 min
+     - 11.1 min
    * - thresholds
      - 4 corners x 10 samples
      - 7 cycles of the sub-ADC
      - 26 min
-     - 0.8 min
+     - 0.9 min
    * - stability, loopgain, noise, follower
      - 13
      - AC sweeps and short transients
-     - 17 min
-     - 2.5 min
+     - 31 min
+     - 5.5 min
    * - the planted fault
      - 1
      - loopgain at tt, rerun on the patched copy
-     - 1.5 min
-     - 1.5 min
+     - 1.6 min
+     - 1.6 min
 
-That is about 220 CPU-minutes, and the whole run took 1930 s (32 minutes) on 8 cores, its longest job being one start-up corner. The supply-rejection bench adds ten samples of 65 conversions at reltol 1e-4 (29 to 36 minutes each with five samples running at a time), about five CPU-hours, so it runs outside CI as ``make psrr``.
+That is about 240 CPU-minutes, and the whole run took 2261 s (38 minutes) on 8 cores. The run before the power-up sequence (commit f119f36) took 1930 s, with start-up at 24 cycles and reltol 1e-4 costing 49 CPU-minutes. The supply-rejection bench adds ten samples of 65 conversions at reltol 1e-4 (29 to 36 minutes each with five samples running at a time), about five CPU-hours, so it runs outside CI as ``make psrr``.

@@ -61,6 +61,8 @@ Cause. In tracking, several nodes hold charge only: the boost capacitors of the 
 
 Fix. Every stage deck states the level each of those nodes holds in steady tracking: the boost tops and gates at the input plus vddd, the next stage's capacitors and the shorted outputs at vcm, and the CMFB line at the OTA's replica level cmref, which a short operating point of the OTA's bias branch gives at the corner under test. Stage transients use KLU. A run whose log shows "Transient op started" now fails. With both, four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) start from a converged operating point at all four corners. The start-up bench is the exception. With every supply at zero Newton finds no solution at all among the unbiased devices (gmin and source stepping fail even there), so that deck starts the transient from 0 V on every node (uic), which is the exact state of an unpowered stage, and its 20 uA bias sink ramps with the supplies instead of pulling an unpowered ibias 20 V below ground.
 
+The power-up timers of the reference bias loop (slow start-up, below) brought the failure back at ss_cold: with their capacitors held only by a weak, long PMOS, gmin and source stepping failed again at reltol 1e-3 (``make sim BENCH=transfer CORNER=ss_cold``, whose decks then fell back to reltol 1e-4). Their capacitors are charge-holding nodes too, run out to vdda in steady state, and the decks now state that level; the stage deck then converges at all four corners at reltol 1e-3 and 1e-4 (operating point and 2 ns of transient, inputs 0 and +0.3 V).
+
 Sub-ADC operating point at ss_cold
 ----------------------------------
 

@@ -19,24 +19,24 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). All but supply rejection were made by one full sign-off run, `.ci/run` on a clean clone of commit f119f36 on 2026-12-21, which ended in SIGNOFF OPEN after 1930 s on 8 cores. Supply rejection comes from `make psrr` on the same circuits the same day. Every transient figure starts from a converged operating point, but after a single warm-up conversion, which does not yet leave the output common mode settled (see the design notes). Rows that miss are listed, with their reasons, in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet). All but supply rejection were made by one full sign-off run, `.ci/run` on a clean clone of commit f5f2cf6 on 2026-12-21, which ended in SIGNOFF OPEN after 2261 s on 8 cores. Supply rejection comes from `make psrr` on the same circuits the same day. Every transient figure except start-up starts from a converged operating point, but after a single warm-up conversion, which does not yet leave the output common mode settled (see the design notes). Rows that miss are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Residue error at the code centres | <= 20 mV | 1.7 | | | |
 | Largest residue over 95 % of the range | <= 400 mV | 318 | 319 | 319 | 311 |
 | Feedback factor ratio (0.388 against 0.189) | >= 1.8 | 2.05 | | | |
-| Settling error | <= 0.05 % FS | 0.081 | 0.404 | 0.175 | 0.126 |
+| Settling error | <= 0.05 % FS | 0.079 | 0.404 | 0.175 | 0.126 |
 | Static gain error | <= 0.5 % | 1.84 | 1.55 | 2.25 | 1.74 |
 | Input noise at 85 C, estimate | <= 170 uVrms | 190 | 171 | 171 | 200 |
 | Supply rejection, 10 samples (`make psrr`) | >= 46 dB | 42.7 to 49.9 | | | |
 | Threshold error, 10 samples | <= 50 mV | 29 | 43 | 27 | 37 |
 | Power | <= 6 mW | 2.28 | | | |
 | Phase margin, worst loop | >= 45 deg | 75.5 | 74.1 | 75.1 | 76.8 |
-| Start-up cycles after a 1 us ramp | <= 64 | not settled in 24 | not settled in 24 | not settled in 24 | not settled in 24 |
+| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 37 | 34 | 43 | 30 |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
-The stage now converts at every corner. The residue sits within 1.7 mV of its ideal value at every code centre at tt, the largest residue over the range stays near 0.32 V at all four corners, and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error of 1.5 to 2.3 %. Settling, noise and supply rejection miss, and after a supply ramp the followers' bias filters keep the stage from settling within 24 cycles. The design notes in doc/design_notes.rst give the cause of each miss.
+The stage now converts at every corner. The residue sits within 1.7 mV of its ideal value at every code centre at tt, the largest residue over the range stays near 0.32 V at all four corners, and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error of 1.5 to 2.3 %. Settling, noise and supply rejection miss. After a 1 us supply ramp the stage settles within 30 to 43 cycles: a power-up sequence in the reference bias loop parks its two loops until the followers are biased and bypasses the followers' bias filters until ibias has settled. The design notes in doc/design_notes.rst give the cause of each miss.
 
 ## Use
 
