@@ -14,7 +14,7 @@ test:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# supply rejection, ten samples of 65 conversions: about five CPU-hours, outside CI
+# supply rejection, ten samples of 65 conversions: about six CPU-hours, outside CI
 psrr:
 	signoff sim sweeps/tusra.toml psrr --corner tt
 

@@ -36,8 +36,8 @@ XMB1D nbias nbias bdeg vssa sg13_lv_nmos w=12u l=2u
 XRB bdeg vssa vssa rppd w=1u l=10u
 XRN nbias nsink vssa rhigh w=0.5u l=300u
 XCN nsink vssa cap_cmim w=36u l=36u
-* power-up bypass of XRN while pup is high; nbias sits near 0.35 V, so an
-* NMOS alone has its full drive
+* power-up bypass of XRN while pup is high; nbias sits at 0.33 to 0.45 V over
+* the corners, low enough for an NMOS alone
 XMBN nbias pup nsink vssa sg13_lv_nmos w=1u l=0.13u
 
 * cascode bias, 10 uA replica of the fold near 0.3 V, filtered to vssa
@@ -46,8 +46,8 @@ XMB3D vgen vgen rep vssa sg13_lv_nmos w=4u l=0.5u
 XRR rep vssa vssa rppd w=0.5u l=52u
 XRV vgen vcas vssa rhigh w=0.5u l=300u
 XMCV vssa vcas vssa vssa sg13_lv_nmos w=32u l=4u ng=8
-* power-up bypass of XRV, a transmission gate: vgen sits at 0.45 to 0.65 V,
-* where neither device alone is fully on at ss_cold and 1.08 V
+* power-up bypass of XRV, a transmission gate: vgen sits at 0.55 to 0.75 V over
+* the corners, too high for the NMOS alone at ss_cold and 1.08 V
 XMBVN vgen pup vcas vssa sg13_lv_nmos w=1u l=0.13u
 XMBVP vgen pup_b vcas vdda sg13_lv_pmos w=1u l=0.13u
 

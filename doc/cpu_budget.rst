@@ -82,4 +82,4 @@ Each bench's cost in the full sign-off run of commit f5f2cf6 (``.ci/run`` on a c
      - 1.6 min
      - 1.6 min
 
-That is about 240 CPU-minutes, and the whole run took 2261 s (38 minutes) on 8 cores. The run before the power-up sequence (commit f119f36) took 1930 s, with start-up at 24 cycles and reltol 1e-4 costing 49 CPU-minutes. The supply-rejection bench adds ten samples of 65 conversions at reltol 1e-4 (29 to 36 minutes each with five samples running at a time), about five CPU-hours, so it runs outside CI as ``make psrr``.
+That is about 240 CPU-minutes, and the whole run took 2261 s (38 minutes) on 8 cores. The run before the power-up sequence (commit f119f36) took 1930 s, with start-up at 24 cycles and reltol 1e-4 costing 49 CPU-minutes. The supply-rejection bench adds ten samples of 65 conversions at reltol 1e-4 (32 to 35 minutes each with eight samples running at a time, in ``make psrr`` on commit f5f2cf6), about 5.7 CPU-hours, so it runs outside CI as ``make psrr``.

@@ -29,7 +29,7 @@ Every figure below comes from the schematic (no block is drawn yet). All but sup
 | Settling error | <= 0.05 % FS | 0.079 | 0.404 | 0.175 | 0.126 |
 | Static gain error | <= 0.5 % | 1.84 | 1.55 | 2.25 | 1.74 |
 | Input noise at 85 C, estimate | <= 170 uVrms | 190 | 171 | 171 | 200 |
-| Supply rejection, 10 samples (`make psrr`) | >= 46 dB | 42.7 to 49.9 | | | |
+| Supply rejection, 10 samples (`make psrr`) | >= 46 dB | 41.8 to 50.4 | | | |
 | Threshold error, 10 samples | <= 50 mV | 29 | 43 | 27 | 37 |
 | Power | <= 6 mW | 2.28 | | | |
 | Phase margin, worst loop | >= 45 deg | 75.5 | 74.1 | 75.1 | 76.8 |
@@ -49,7 +49,7 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 `signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about five CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it. Its last run took 70 minutes with five samples at a time, and its figures are in the table above.
+CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about six CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it. Its last run, on the circuits of commit f5f2cf6, took 68 minutes with eight samples at a time (34 CPU-minutes a sample), and its figures are in the table above.
 
 ## Layout of the repository
 
