@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# The power-up sequence of the reference bias loop lets its filters go 1.1 to 1.6 us
+# The power-up sequence of the reference bias loop lets its filters go 1.5 to 1.8 us
 # after the ramp at the four corners (tusra_refbias), so 56 cycles leave room for the
 # residue to settle after that and for the eight cycles that show it stays settled.
 set after 56
