@@ -1,12 +1,15 @@
 # Tusra: sign-off, tests and single-bench runs
 CONFIG := signoff/tusra.toml
+CELLS := tusra_ota tusra_follower_p tusra_follower_n
 BENCH ?= transfer
 CORNER ?= tt
+PYTHON_EXE ?= python3
 
 .PHONY: signoff test sim psrr lock clean
 
-signoff:
-	signoff run $(CONFIG)
+# the three drawn cells alone, then the stage with them extracted; each run prints its own verdict
+signoff: layout
+	status=0; for config in $(CELLS:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 test:
 	tclsh tests/all.tcl
@@ -23,3 +26,17 @@ lock:
 
 clean:
 	rm -rf build
+
+# drawn core: the OTA and both followers from the kit's PCells
+.PHONY: layout
+layout:
+	$(PYTHON_EXE) layout/draw_core.py build/gds
+
+# Transfer's code centres at tt under KLU and under ngspice's default solver, which must
+# agree within 0.2 mV; outside CI. signoff reports the transfer rows as not measured,
+# because this run prints only the solver figures, so the bench's own line decides.
+.PHONY: solvers
+solvers:
+	rm -rf build/solvers
+	-TUSRA_SOLVERS=1 signoff sim $(CONFIG) transfer --corner tt --out build/solvers
+	grep solver_difference_mv build/solvers/spec/transfer/tt/command.log

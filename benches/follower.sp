@@ -1,4 +1,4 @@
-* Reference followers: current, gm, shift, gain, input capacitance, supply rejection and noise
+* Reference followers: current, shift, gain, input capacitance, supply rejection and noise
 
 * supplies and bias
 VDDA vdda 0 dc {vdd} sin({vdd} 5m 1.25meg 0.8u)
@@ -87,10 +87,6 @@ let current = i(vsupp)*1e6
 set current_p = "$&current"
 let current = i(vsupn)*1e6
 set current_n = "$&current"
-let gm = @n.xp.xm1.nsg13_lv_pmos[gm]*1e3
-set gm_p = "$&gm"
-let gm = @n.xn.xm1.nsg13_lv_nmos[gm]*1e3
-set gm_n = "$&gm"
 
 * trim each gate level until the shift at the end of phi2 is 0.4 V
 set gate_p = 0.30
@@ -146,11 +142,18 @@ let cin_p = (qp1 - qp0)/(xh - xb)*1e15
 let cin_n = (qn1 - qn0)/(xh - xb)*1e15
 
 * shift at the end of each phi2 over 64 cycles, tone in bin 4
+* The bias filters still drift by up to 0.13 mV over the record, and a ramp
+* of that size leaks into bin 4 about as much as the tone does, so the
+* least-squares line through the samples is taken out of the sums.
 let k = 0
 let rp = 0
 let ip = 0
 let rn = 0
 let in = 0
+let ksp = 0
+let ksn = 0
+let kc = 0
+let ks = 0
 while k < 64
   let tk = (16 + k)*50n + 23.5n
   meas tran skp find shp at=$&tk
@@ -160,28 +163,40 @@ while k < 64
   let ip = ip + skp*sin(ph)
   let rn = rn + skn*cos(ph)
   let in = in + skn*sin(ph)
+  let ksp = ksp + (k - 31.5)*skp
+  let ksn = ksn + (k - 31.5)*skn
+  let kc = kc + (k - 31.5)*cos(ph)
+  let ks = ks + (k - 31.5)*sin(ph)
   let k = k + 1
 end
+let slope_p = ksp/21840
+let slope_n = ksn/21840
+let rp = rp - slope_p*kc
+let ip = ip - slope_p*ks
+let rn = rn - slope_n*kc
+let in = in - slope_n*ks
+let drift_p = slope_p*63*1e6
+let drift_n = slope_n*63*1e6
 let ap = 2/64*sqrt(rp*rp + ip*ip)
 let an = 2/64*sqrt(rn*rn + in*in)
 let psr_p = 20*log10(5m/ap)
 let psr_n = 20*log10(5m/an)
 
 echo "current_ua_p = $current_p"
-echo "gm_ms_p = $gm_p"
 echo "shift_v_p = $&shift_p"
 echo "vg_v_p = $gate_p"
 echo "gain_p = $&gain_p"
 echo "cin_ff_p = $&cin_p"
 echo "psr_db_p = $&psr_p"
+echo "drift_uv_p = $&drift_p"
 echo "settle_ns_p = $&settle_p"
 echo "current_ua_n = $current_n"
-echo "gm_ms_n = $gm_n"
 echo "shift_v_n = $&shift_n"
 echo "vg_v_n = $gate_n"
 echo "gain_n = $&gain_n"
 echo "cin_ff_n = $&cin_n"
 echo "psr_db_n = $&psr_n"
+echo "drift_uv_n = $&drift_n"
 echo "settle_ns_n = $&settle_n"
 
 * output noise of the held copies, 100 kHz to 300 MHz; 10 MHz is point 40

@@ -22,6 +22,10 @@ Rinp inp_source inp 50
 Vinn inn_source 0 {vcm}
 Rinn inn_source inn 50
 
+* top-plate level and its copy for the top-plate bootstrap, as in tusra_refbias
+Xvtop vdda vssa ibias vtop tusra_vtop
+Xvtopcopy vdda vssa ibias vtopcopy tusra_vtop
+
 * clock levels
 Vphi1 phi1 0 {vdig*(phase==1)}
 Vphi1b phi1_b 0 {vdig*(phase!=1)}
@@ -44,13 +48,15 @@ Vd5 d5 0 {vdig*(code>5)}
 * The reference plates refup_p, refdn_p, refup_n, refdn_n are driven by the including deck.
 Xbootinp vddd vssd phi1 phi1_b inp ginp tusra_bootstrap
 Xbootinn vddd vssd phi1 phi1_b inn ginn tusra_bootstrap
-Xboottop vddd vssd phi1e phi1e_b vcm gtop tusra_bootstrap
+Xboottop vddd vssd phi1e phi1e_b vtopcopy gtop tusra_bootstrap
 Xbootflipp vddd vssd phi2 phi2_b outp gflipp tusra_bootstrap
 Xbootflipn vddd vssd phi2 phi2_b outn gflipn tusra_bootstrap
 Xarray vxp vxn bp0 bp1 bp2 bp3 bp4 bp5 bpfp bpfn bpc2 bn0 bn1 bn2 bn3 bn4 bn5 bnfp bnfn bnc2 tusra_array
-Xmux vddd vssd inp inn vcm outp outn vxp vxn refup_p refdn_p refup_n refdn_n ginp ginn gtop gflipp gflipn phi2 phi2_b
+Xmux vddd vssd inp inn vtop outp outn vxp vxn refup_p refdn_p refup_n refdn_n ginp ginn gtop gflipp gflipn phi2 phi2_b
 + d0 d1 d2 d3 d4 d5 bp0 bp1 bp2 bp3 bp4 bp5 bpfp bpfn bpc2 bn0 bn1 bn2 bn3 bn4 bn5 bnfp bnfn bnc2 tusra_mux
-Xota vdda vssa ibias vxp vxn otap otan vcm phi1 phi1_b phi2 phi2_b tusra_ota
+* The CMFB senses the load side of the loop probe, so that a probe driven in
+* phase on both sides breaks the whole common-mode loop.
+Xota vdda vssa ibias vxp vxn otap otan outp outn vcm phi1 phi1_b phi2 phi2_b tusra_ota
 
 * estimated wire loads, as in tusra_stage
 XWvxp vxp vssa cparasitic c=50f
@@ -80,11 +86,11 @@ XWloadn outn vssa cparasitic c=60f
 
 * charge held on capacitors
 Vboost boosted 0 {vcm+boost*vdig}
-Rhvxp vxp vcm 100meg
-Rhvxn vxn vcm 100meg
-* The switched-capacitor CMFB holds the output common mode at vcm from cycle to
-* cycle; held still, the same job falls to a slow DC path on its control line.
-Bcmhold cmhold 0 v = v(xota.cmref) + (v(outp) + v(outn))/2 - v(vcm)
+Rhvxp vxp vtop 100meg
+Rhvxn vxn vtop 100meg
+* The refreshed capacitors hold the sensing line at the output common mode
+* from cycle to cycle; held still, the same job falls to a slow DC path.
+Bcmhold cmhold 0 v = (v(outp) + v(outn))/2
 Rhcmfb xota.cmfb cmhold 10meg
 Rhbootinp xbootinp.top boosted 100meg
 Rhbootinn xbootinn.top boosted 100meg
@@ -93,3 +99,4 @@ Rhbootflipp xbootflipp.top boosted 100meg
 Rhbootflipn xbootflipn.top boosted 100meg
 Rhloadbootp xloadbootp.top boosted 100meg
 Rhloadbootn xloadbootn.top boosted 100meg
+

@@ -3,8 +3,8 @@ Xupp vdda vssa ibias vxp refup_p vgp phi1 phi1_b pup pup_b tusra_follower_p
 Xdnp vdda vssa ibias vxp refdn_p vgn phi1 phi1_b pup pup_b tusra_follower_n
 Xupn vdda vssa ibias vxn refup_n vgp phi1 phi1_b pup pup_b tusra_follower_p
 Xdnn vdda vssa ibias vxn refdn_n vgn phi1 phi1_b pup pup_b tusra_follower_n
-Xrepp vdda vssa ibias vcm sensep vgp_loop phi1 phi1_b pup pup_b tusra_follower_p
-Xrepn vdda vssa ibias vcm sensen vgn_loop phi1 phi1_b pup pup_b tusra_follower_n
+Xrepp vdda vssa ibias vtop sensep vgp_loop phi1 phi1_b pup pup_b tusra_follower_p
+Xrepn vdda vssa ibias vtop sensen vgn_loop phi1 phi1_b pup pup_b tusra_follower_n
 Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp_amp vgn_amp pup pup_b tusra_refbias
 XWvgp vgp vssa cparasitic c=20f
 XWvgn vgn vssa cparasitic c=20f

@@ -11,23 +11,34 @@ proc feedback_factors {name title fixtures} {
             "ac lin 1 1meg 1meg" \
             "let beta = mag(v(vxp) - v(vxn)) / mag(v(outp) - v(outn))" \
             "echo \"feedback code$code \$&beta\""
+        # loop gain A0 beta at 100 kHz, above the holding resistors and below the OTA's pole
+        lappend lines "ac lin 1 100k 100k" "let vb1 = v(outp)" "let i1 = -i(vprobep)" "set first = \$curplot" \
+            "alter @vprobep\[acmag\] = 0" "alter @vproben\[acmag\] = 0" \
+            "alter @iprobep\[acmag\] = 1" "alter @iproben\[acmag\] = 1" "alter @iproben\[acphase\] = 180" \
+            "ac lin 1 100k 100k" "let vb2 = v(outp)" \
+            "let lg = ({\$first}.vb1 - {\$first}.vb1*{\$first}.vb1 - vb2*{\$first}.i1)/({\$first}.vb1*{\$first}.vb1 + vb2*{\$first}.i1)" \
+            "let loop = mag(lg)" "echo \"loopgain code$code \$&loop\"" \
+            "alter @iprobep\[acmag\] = 0" "alter @iproben\[acmag\] = 0"
     }
     lappend lines ".endc" ".end"
     set log [spice::run $name [join $lines \n]]
     set betas {}
+    set loops {}
     foreach code {0 1 2 3 4 5 6} {
         lappend betas [lindex [measure::fields $log feedback code$code 1] 0]
+        lappend loops [lindex [measure::fields $log loopgain code$code 1] 0]
     }
-    return $betas
+    return [list $betas $loops]
 }
 
 set common {benches/frozen_fixture.spice}
-set vgrb [feedback_factors loopgain_vgrb "loopgain, virtual-ground reference followers" [concat $common benches/frozen_followers.spice]]
-set conventional [feedback_factors loopgain_conventional "loopgain, conventional flip-around" [concat $common benches/frozen_conventional.spice]]
-foreach code {0 1 2 3 4 5 6} a $vgrb b $conventional {
-    puts [format "code %d feedback %.4f against %.4f" $code $a $b]
+lassign [feedback_factors loopgain_vgrb "loopgain, virtual-ground reference followers" [concat $common benches/frozen_followers.spice]] vgrb loops
+lassign [feedback_factors loopgain_conventional "loopgain, conventional flip-around" [concat $common benches/frozen_conventional.spice]] conventional
+foreach code {0 1 2 3 4 5 6} a $vgrb b $conventional loop $loops {
+    puts [format "code %d feedback %.4f against %.4f, loop gain %.1f" $code $a $b $loop]
 }
 lassign [measure::worst_ratio $vgrb $conventional] ratio code
 puts [format "beta_vgrb = %.4f" [lindex $vgrb $code]]
 puts [format "beta_conv = %.4f" [lindex $conventional $code]]
 puts [format "beta_ratio = %.4f" $ratio]
+puts [format "a0_beta = %.2f" [tcl::mathfunc::min {*}$loops]]

@@ -3,17 +3,24 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# 64 conversions span four periods of the tone, so it lands in bin 4 of each code's 32
-set vins {0.0}
+# Eleven warm-up conversions (nine needed at ff_hot) on the positive full-scale
+# residue with a quiet supply. The tone starts as the first counted conversion
+# tracks, and 64 conversions span four of its periods, so it lands in bin 4 of
+# each code's 32.
+set warmup 11
+set vins [stage::warmup $warmup 0.3975]
 for {set index 0} {$index < 64} {incr index} {
     lappend vins [expr {$index % 2 ? 0.3 : -0.3}]
 }
-set supplies "Vdda vdda 0 dc {vdd} sin({vdd} 5m 1.25meg 50n)\nVddd vddd 0 {vdig}"
-set log [spice::run psrr [stage::conversion_deck "psrr, codes 0 and 6 with a tone on vdda" $vins 1 $supplies]]
+set tone [stage::ns [expr {[stage::sample_time $warmup] - $stage::tracking}]]
+set supplies "Vdda vdda 0 dc {vdd} sin({vdd} 5m 1.25meg $tone)\nVddd vddd 0 {vdig}"
+set log [spice::run psrr [stage::conversion_deck "psrr, codes 0 and 6 with a tone on vdda" $vins $warmup $supplies]]
+set cycles [stage::warmup_cycles psrr $log $warmup]
 set residues {}
-foreach row [lrange [stage::results $log $vins] 1 end] {
+foreach row [lrange [stage::results $log $vins] $warmup end] {
     lassign $row vin residue code
     if {$code != [measure::ideal_code $vin]} { error "code $code for input $vin" }
     lappend residues $residue
 }
+puts "warmup_cycles = $cycles"
 puts [format "rejection_db = %.3f" [measure::rejection_db 0.005 $residues 4]]

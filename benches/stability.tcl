@@ -10,6 +10,7 @@ set worst {}
 foreach loop $loops {
     lassign [measure::loop_gain [measure::read_log loop_$loop.dat]] freqs mags phases
     set peak [tcl::mathfunc::max {*}$mags]
+    if {$loop eq "common_mode"} { set cm_gain $peak }
     if {$peak < 0} {
         # a loop whose gain never reaches unity cannot ring; it has no margin to report
         puts [format "loop %s gain stays below 0 dB (peak %.2f dB), no crossover" $loop $peak]
@@ -19,6 +20,7 @@ foreach loop $loops {
     if {[lindex $mags 0] > 0} {
         set margin [measure::phase_margin_deg $freqs $mags $phases]
         puts [format "loop %s phase margin %.2f deg" $loop $margin]
+        if {$loop eq "common_mode"} { set cm_margin $margin }
         if {$worst eq {} || $margin < $worst} { set worst $margin }
         continue
     }
@@ -31,4 +33,9 @@ foreach loop $loops {
     }
 }
 if {$worst eq {}} { error "no loop reached unity gain" }
+
+# common-mode loop: low-frequency gain and its one crossover
+if {![info exists cm_margin]} { error "common-mode loop: no single crossover" }
+puts [format "cm_gain_db = %.3f" $cm_gain]
+puts [format "cm_margin_deg = %.3f" $cm_margin]
 puts [format "phase_margin_deg = %.3f" $worst]

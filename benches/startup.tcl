@@ -25,4 +25,8 @@ set residues {}
 foreach row [lrange [spice::conversions $log] 1 end] { lappend residues [lindex $row 1] }
 set cycles [measure::settled_after $residues $tolerance]
 if {$cycles > $after - 8} { error "residue not settled within $after cycles of the ramp (last out at $cycles)" }
+
+# the run is its own warm-up: the residue must repeat within 0.01 % FS by its end
+set repeat [measure::warmup_cycles $residues [expr {1e-4 * $measure::full_scale}]]
+puts "warmup_cycles = $repeat"
 puts "cycles = $cycles"

@@ -13,8 +13,13 @@ XM1 fold gate out out sg13_lv_pmos w=36u l=0.3u ng=9
 * XM2 is wide so that its gate, and with it the cascode drain, stays high
 * enough for the cascode at ss_hot and 1.08 V.
 XM2 out shunt vdda vdda sg13_lv_pmos w=40u l=0.13u ng=10
-XRZ shunt zero vssa rppd w=1u l=20u
-XCZ zero vdda cap_cmim w=8u l=8u
+* XCZ makes the shunt node dominant, and XRZ keeps the gain above the zero
+* (about gm2 x XRZ) low enough that the loop crosses at 0.35 to 0.65 GHz, below
+* the output and fold poles. A larger XCZ costs supply rejection at ss_cold,
+* where XM2 runs in triode and the shunt node moves further than vdda. A
+* smaller one costs noise at ff_hot.
+XRZ shunt zero vssa rppd w=1u l=6u
+XCZ zero vdda cap_cmim w=20u l=20u
 
 * folded cascode: 260 uA sink less the 20 uA shunt bias and the 10 uA from
 * XRC leaves about 230 uA in XM1

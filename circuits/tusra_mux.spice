@@ -1,5 +1,5 @@
 * tusra_mux: bottom- and top-plate switches of both sides, with the reference multiplexer
-.subckt tusra_mux vddd vssd inp inn vcm outp outn vxp vxn refup_p refdn_p refup_n refdn_n ginp ginn gtop gflipp gflipn phi2 phi2_b d0 d1 d2 d3 d4 d5 bp0 bp1 bp2 bp3 bp4 bp5 bpfp bpfn bpc2 bn0 bn1 bn2 bn3 bn4 bn5 bnfp bnfn bnc2
+.subckt tusra_mux vddd vssd inp inn vtop outp outn vxp vxn refup_p refdn_p refup_n refdn_n ginp ginn gtop gflipp gflipn phi2 phi2_b d0 d1 d2 d3 d4 d5 bp0 bp1 bp2 bp3 bp4 bp5 bpfp bpfn bpc2 bn0 bn1 bn2 bn3 bn4 bn5 bnfp bnfn bnc2
 
 * comparator decisions, complemented for the minus side
 XI0 db0 d0 vddd vssd sg13g2_inv_1
@@ -9,8 +9,8 @@ XI3 db3 d3 vddd vssd sg13g2_inv_1
 XI4 db4 d4 vddd vssd sg13g2_inv_1
 XI5 db5 d5 vddd vssd sg13g2_inv_1
 
-* plus side: top plate to vcm, opened first at phi1e
-XMTp vxp gtop vcm vssd sg13_lv_nmos w=4u l=0.13u
+* plus side: top plate to vtop, opened first at phi1e
+XMTp vxp gtop vtop vssd sg13_lv_nmos w=4u l=0.13u
 
 * plus side: input switches, 2u per 60 fF unit
 XMIp0 bp0 ginp inp vssd sg13_lv_nmos w=2u l=0.13u
@@ -54,8 +54,8 @@ XMFpp bpfp phi2_b refup_p vddd sg13_lv_pmos w=18u l=0.13u
 XMFpn bpfn phi2 refdn_p vssd sg13_lv_nmos w=6u l=0.13u
 XMCp bpc2 gflipp outp vssd sg13_lv_nmos w=8u l=0.13u
 
-* minus side: top plate to vcm, opened first at phi1e
-XMTn vxn gtop vcm vssd sg13_lv_nmos w=4u l=0.13u
+* minus side: top plate to vtop, opened first at phi1e
+XMTn vxn gtop vtop vssd sg13_lv_nmos w=4u l=0.13u
 
 * minus side: input switches, 2u per 60 fF unit
 XMIn0 bn0 ginn inn vssd sg13_lv_nmos w=2u l=0.13u

@@ -102,6 +102,23 @@ proc measure::settling_error_pct {fast settled} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
+# largest difference between two runs of the same inputs, in V
+proc measure::worst_difference {name first second} {
+    pairs $name $first $second
+    set worst 0.0
+    foreach a $first b $second {
+        set difference [expr {abs($a - $b)}]
+        if {$difference > $worst} { set worst $difference }
+    }
+    return $worst
+}
+
+# difference between the two settled references of each input, worst input, % of full scale
+proc measure::reference_difference_pct {double quadruple} {
+    variable full_scale
+    return [expr {100.0 * [worst_difference references $double $quadruple] / $full_scale}]
+}
+
 # static gain error from two inputs in each code, worst code, in %
 proc measure::gain_error_pct {vins residues} {
     variable gain
@@ -242,6 +259,26 @@ proc measure::settled_after {residues tolerance} {
         if {abs([lindex $residues $i] - $final) > $tolerance} { set last_out $i }
     }
     return [expr {$last_out + 1}]
+}
+
+# Conversions of one input until the held residue repeats within the tolerance and
+# keeps repeating to the end. The last two must repeat, or nothing may be counted after them.
+proc measure::warmup_cycles {residues tolerance} {
+    numbers warmup $residues 2
+    numbers warmup [list $tolerance]
+    if {$tolerance <= 0} { error "warmup: tolerance must be positive, got $tolerance" }
+    set count [llength $residues]
+    set first {}
+    for {set i [expr {$count - 1}]} {$i >= 1} {incr i -1} {
+        set step [expr {abs([lindex $residues $i] - [lindex $residues [expr {$i - 1}]])}]
+        if {$step > $tolerance} { break }
+        set first $i
+    }
+    if {$first eq {}} {
+        error [format "warmup: held residue still moves by %.4f mV between the last two of %d conversions" \
+            [expr {1000.0 * $step}] $count]
+    }
+    return [expr {$first + 1}]
 }
 
 # worst threshold error over the comparators, in mV

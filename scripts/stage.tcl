@@ -9,6 +9,7 @@ namespace eval stage {
     variable input_cm 0.0
     variable reltol 1e-4
     variable max_step 200e-12
+    variable solver klu
 }
 
 proc stage::ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
@@ -27,6 +28,12 @@ proc stage::clocking {periods {tracking 25e-9}} {
 proc stage::precision {reltol {max_step 200e-12}} {
     set ::stage::reltol $reltol
     set ::stage::max_step $max_step
+}
+
+# matrix solver of the following decks: klu, or sparse (ngspice's default)
+proc stage::solver {name} {
+    if {$name ni {klu sparse}} { error "solver: unknown solver '$name'" }
+    set ::stage::solver $name
 }
 
 # input common mode against vcm
@@ -109,33 +116,80 @@ proc stage::measures {count first_counted} {
     return [join $lines \n]
 }
 
-# The load gates of the OTA hold their level on the CMFB capacitors only. In steady
-# state that level is the replica's cmref, which the bias branch of the OTA sets alone.
-proc stage::cmfb_level {} {
-    set deck [join [list \
-        "* OTA bias, replica level of the CMFB line" \
-        [spice::preamble {}] \
-        "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" "Vcm vcm 0 [volts $::stage::vcm]" \
-        "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
-        "Vcmfb cmfb 0 {vdd/2}" \
-        "Xcore vdda vssa ibias vcm vcm outp outn cmfb cmref tusra_ota_core" \
-        ".option klu" \
-        ".control" "op" "let level = v(cmref)" "echo \"cmref_level \$&level\"" ".endc" ".end"] \n]
-    return [cmref_from_log [spice::run cmfb_level $deck] $::env(SIGNOFF_VDD)]
+# Levels of the charge-transfer loop 2 ns before clk rises, just ahead of phi2e:
+# vx's common mode, the OTA's tail, vtop, the four follower outputs and the output
+# common mode. The tail is named as in the extracted OTA.
+namespace eval stage {
+    variable probes {vx_cm {(v(xstage.vxp)+v(xstage.vxn))/2} tail {v(xstage.xota.xcore_tail)} vtop {v(xstage.vtop)}
+        refup_p {v(xstage.refup_p)} refdn_p {v(xstage.refdn_p)} refup_n {v(xstage.refup_n)} refdn_n {v(xstage.refdn_n)}
+        out_cm {(v(outp)+v(outn))/2}}
+}
+proc stage::probe_nodes {} {
+    return {v(xstage.vxp) v(xstage.vxn) v(xstage.xota.xcore_tail) v(xstage.vtop) v(xstage.refup_p) v(xstage.refdn_p) v(xstage.refup_n) v(xstage.refdn_n) v(outp) v(outn)}
+}
+proc stage::levels {index label} {
+    variable tracking
+    variable probes
+    set read [ns [expr {[sample_time [expr {$index + 1}]] - $tracking - 2e-9}]]
+    set lines {}
+    set echo "echo \"levels $label"
+    foreach {name expression} $probes {
+        lappend lines "let probe_$name = $expression" "meas tran ${label}_$name find probe_$name at=$read"
+        append echo " \$&${label}_$name"
+    }
+    lappend lines "$echo\""
+    return [join $lines \n]
 }
 
-proc stage::cmref_from_log {log supply} {
-    if {![regexp -line {^cmref_level\s+(\S+)\s*$} $log -> level]} { error "cmfb level: no cmref_level line in the log" }
-    measure::numbers cmref_level [list $level]
-    if {$level <= 0.0 || $level >= $supply} { error "cmfb level: $level V lies outside the supply" }
+# the levels of one label from a log, as a dict of volts
+proc stage::levels_from_log {log label} {
+    variable probes
+    set values [measure::fields $log levels $label [expr {[llength $probes] / 2}]]
+    set levels [dict create]
+    foreach {name expression} $probes value $values { dict set levels $name $value }
+    return $levels
+}
+
+# Figures from the levels: the last counted conversion's in volts, and the output
+# common mode's distance from vcm at the first counted conversion in mV
+proc stage::level_figures {log} {
+    variable vcm
+    set last [levels_from_log $log last]
+    set first [levels_from_log $log first]
+    set figures {}
+    foreach name {vx_cm tail vtop refup_p refdn_p refup_n refdn_n out_cm} {
+        lappend figures ${name}_v [format %.4f [dict get $last $name]]
+    }
+    lappend figures outcm_first_error_mv [format %.2f [expr {abs([dict get $first out_cm] - $vcm) * 1000.0}]]
+    return $figures
+}
+
+# The top plates sample vtop, and the top-plate bootstrap holds its level plus vddd.
+# The replica in tusra_refbias sets it alone.
+proc stage::vtop_level {} {
+    set deck [join [list \
+        "* top-plate level" \
+        [spice::preamble {}] \
+        "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" \
+        "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
+        "XMbias ibias ibias vdda vdda sg13_lv_pmos w=4u l=1u" \
+        "Xvtop vdda vssa ibias vtop tusra_vtop" \
+        ".control" "op" "let level = v(vtop)" "echo \"vtop_level \$&level\"" ".endc" ".end"] \n]
+    return [vtop_from_log [spice::run vtop_level $deck] $::env(SIGNOFF_VDD)]
+}
+
+proc stage::vtop_from_log {log supply} {
+    if {![regexp -line {^vtop_level\s+(\S+)\s*$} $log -> level]} { error "vtop level: no vtop_level line in the log" }
+    measure::numbers vtop_level [list $level]
+    if {$level <= 0.0 || $level >= $supply} { error "vtop level: $level V lies outside the supply" }
     return $level
 }
 
 # Charge-holding nodes in tracking, at the level each holds in steady state: the
-# input and top-plate boost capacitors (on), the next stage's capacitors (open), the
-# power-up timers' capacitors (run out to vdda), the CMFB line, and the shorted
-# outputs at vcm.
-proc stage::initial_state {vin0 start cmfb} {
+# input and top-plate boost capacitors (on, the top plate's at vtop), the next stage's
+# capacitors (open), the power-up timers' capacitors (run out to vdda), and the
+# CMFB's sensing line and the shorted outputs at vcm.
+proc stage::initial_state {vin0 start top} {
     variable vcm
     variable input_cm
     if {$start eq "unpowered"} { return "" }
@@ -143,12 +197,13 @@ proc stage::initial_state {vin0 start cmfb} {
     set plus [volts [expr {$vcm + $input_cm + $vin0 / 2.0}]]
     set minus [volts [expr {$vcm + $input_cm - $vin0 / 2.0}]]
     set lines {}
-    foreach {node level} [list xbootinp.top $plus xbootinn.top $minus xboottop.top $vcm ginp $plus ginn $minus gtop $vcm] {
+    set top [volts $top]
+    foreach {node level} [list xbootinp.top $plus xbootinn.top $minus xboottop.top $top ginp $plus ginn $minus gtop $top] {
         lappend lines ".ic v(xstage.$node)=\{$level+vdig\}"
     }
     lappend lines ".ic v(loadp)=$vcm v(loadn)=$vcm v(outp)=$vcm v(outn)=$vcm"
     lappend lines ".ic v(xstage.xrefbias.tmra)=\{vdd\} v(xstage.xrefbias.tmrb)=\{vdd\}"
-    lappend lines ".ic v(xstage.xota.cmfb)=[volts $cmfb]"
+    lappend lines ".ic v(xstage.xota.cmfb)=$vcm"
     return [join $lines \n]
 }
 
@@ -165,15 +220,38 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         $supplies \
         [clock_source $count] \
         [input_sources $vins] \
-        [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [cmfb_level] : 0}]] \
-        ".option method=gear reltol=$::stage::reltol klu" \
+        [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [vtop_level] : 0}]] \
+        ".option method=gear reltol=$::stage::reltol $::stage::solver" \
         ".control" \
         "set num_threads=1" \
-        "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm)" \
+        "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm) [probe_nodes]" \
         "tran 20p $stop 0 [ns $::stage::max_step][expr {$start eq "unpowered" ? " uic" : ""}]" \
         [measures $count $first_counted] \
+        [levels $first_counted first] \
+        [levels [expr {$count - 1}] last] \
         ".endc" \
         ".end"] \n]
+}
+
+# warm-up conversions of one input ahead of those counted
+proc stage::warmup {count vin} {
+    if {$count < 2} { error "warm-up: $count conversions cannot show a repeat" }
+    return [lrepeat $count $vin]
+}
+
+# warm-up conversions until the held residue repeats within 0.01 % FS; fails if the
+# last two of them do not repeat
+proc stage::warmup_cycles {name log count} {
+    set residues {}
+    foreach row [spice::conversions $log] {
+        if {[lindex $row 0] < $count} { lappend residues [lindex $row 1] }
+    }
+    if {[llength $residues] != $count} { error "warm-up of $name: [llength $residues] of $count conversions in the log" }
+    if {[catch {measure::warmup_cycles $residues [expr {1e-4 * $measure::full_scale}]} cycles]} {
+        error "warm-up of $name: $cycles"
+    }
+    puts "warm-up of $name repeats after $cycles of $count conversions"
+    return $cycles
 }
 
 # conversions as {vin residue code}, bits checked as a thermometer

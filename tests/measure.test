@@ -57,6 +57,26 @@ test settling-3 {missing settled value fails} -body {
     measure::settling_error_pct {0.39 -0.39} {0.39}
 } -returnCodes error -match glob -result {*inputs against*}
 
+test difference-1 {runs 0.2 mV apart at one input, in either order and sign} -body {
+    list [format %.4f [expr {1000 * [measure::worst_difference runs {0.1 -0.3 0.0} {0.1 -0.3002 0.00005}]}]] \
+        [format %.4f [expr {1000 * [measure::worst_difference runs {0.1 -0.3002 0.00005} {0.1 -0.3 0.0}]}]]
+} -result {0.2000 0.2000}
+test difference-2 {a missing or garbled run fails} -body {
+    list [catch {measure::worst_difference runs {0.1 0.2} {0.1}} message] $message \
+        [catch {measure::worst_difference runs {0.1 0.2} {0.1 nan}}]
+} -result {1 {runs: 2 inputs against 1 results} 1}
+test references-1 {references 0.04 mV apart are 0.005 % FS} -body {
+    format %.5f [measure::reference_difference_pct {0.39004 -0.39} {0.39 -0.39}]
+} -result 0.00500
+test references-2 {worst input in either order} -body {
+    list [format %.4f [measure::reference_difference_pct {0.39 -0.38992} {0.39001 -0.39}]] \
+        [format %.4f [measure::reference_difference_pct {-0.38992 0.39} {-0.39 0.39001}]]
+} -result {0.0100 0.0100}
+test references-3 {a missing or garbled reference fails} -body {
+    list [catch {measure::reference_difference_pct {0.39 -0.39} {0.39}}] \
+        [catch {measure::reference_difference_pct {0.39 nan} {0.39 -0.39}}]
+} -result {1 1}
+
 # gain
 test gain-1 {slope of 3.98 is 0.5 % low} -body {
     measure::gain_error_pct {-0.02 0.02} [list [expr {-0.02 * 3.98}] [expr {0.02 * 3.98}]]
@@ -170,6 +190,20 @@ test startup-1 {cycles until the residue stays settled} -body {
 test startup-2 {a late excursion counts} -body {
     measure::settled_after {0.39 0.39 0.2 0.39 0.39} 0.0004
 } -result 3
+test warmup-1 {a residue repeating within 0.08 mV from the fourth conversion} -body {
+    measure::warmup_cycles {0.0021 0.0009 0.00035 0.00031 0.00028 0.00029} 0.00008
+} -result 4
+test warmup-2 {a step of twice the tolerance between the last two fails} -body {
+    measure::warmup_cycles {0.001 0.0004 0.0004 0.00024} 0.00008
+} -returnCodes error -match glob -result {*moves by 0.1600 mV between the last two of 4*}
+test warmup-3 {a repeat that does not last is not counted, either sign} -body {
+    list [measure::warmup_cycles {0.001 0.001 0.0005 0.00045 0.00044} 0.00008] \
+        [measure::warmup_cycles {-0.001 -0.001 -0.0005 -0.00045 -0.00044} 0.00008]
+} -result {4 4}
+test warmup-4 {a single, missing or garbled residue fails} -body {
+    list [catch {measure::warmup_cycles {0.1} 0.00008}] [catch {measure::warmup_cycles {0.1 x} 0.00008}] \
+        [catch {measure::warmup_cycles {0.1 0.1} 0}]
+} -result {1 1 1}
 test thresholds-1 {worst threshold error in mV, either sign} -body {
     list [measure::threshold_error_mv {-0.25 -0.15 -0.05 0.05 0.15 0.262}] [measure::threshold_error_mv {-0.262 -0.15 -0.05 0.05 0.15 0.25}]
 } -match glob -result {12.0* 12.0*}

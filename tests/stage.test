@@ -50,16 +50,16 @@ test power-2 {a missing supply fails} -body {
 } -returnCodes error -match glob -result {*1 of 5*}
 test start-1 {tracking starts with the boost capacitors charged above each input} -body {
     stage::input_offset 0.0
-    set lines [split [stage::initial_state 0.2 steady 0.78] \n]
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines end]
-} -result {{.ic v(xstage.xbootinp.top)={0.66+vdig}} {.ic v(xstage.xbootinn.top)={0.46+vdig}} {.ic v(xstage.xboottop.top)={0.56+vdig}} {.ic v(xstage.xota.cmfb)=0.78}}
+    set lines [split [stage::initial_state 0.2 steady 0.54] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 5] [lindex $lines end]
+} -result {{.ic v(xstage.xbootinp.top)={0.66+vdig}} {.ic v(xstage.xbootinn.top)={0.46+vdig}} {.ic v(xstage.xboottop.top)={0.54+vdig}} {.ic v(xstage.gtop)={0.54+vdig}} {.ic v(xstage.xota.cmfb)=0.56}}
 test start-6 {the power-up timers start run out, so the filters are in and the loops free} -body {
-    set lines [split [stage::initial_state 0.2 steady 0.78] \n]
+    set lines [split [stage::initial_state 0.2 steady 0.54] \n]
     lsearch -inline $lines {*tmra*}
 } -result {.ic v(xstage.xrefbias.tmra)={vdd} v(xstage.xrefbias.tmrb)={vdd}}
 test start-2 {the input common mode moves both input boosts} -body {
     stage::input_offset -0.02
-    set lines [split [stage::initial_state 0.0 steady 0.7] \n]
+    set lines [split [stage::initial_state 0.0 steady 0.54] \n]
     stage::input_offset 0.0
     lrange $lines 0 1
 } -result {{.ic v(xstage.xbootinp.top)={0.54+vdig}} {.ic v(xstage.xbootinn.top)={0.54+vdig}}}
@@ -74,20 +74,51 @@ test start-5 {a supply ramp starts the transient from 0 V everywhere} -body {
     list [regexp -line {^tran .* uic$} $deck] [regexp {\.ic } $deck]
 } -result {1 0}
 test start-4 {an unknown start fails} -body {
-    stage::initial_state 0.0 warm 0.7
+    stage::initial_state 0.0 warm 0.54
 } -returnCodes error -match glob -result {*unknown start*}
-test cmref-1 {the replica level is read from its log line} -body {
-    stage::cmref_from_log "op done\ncmref_level 0.778084\n" 1.2
-} -result 0.778084
-test cmref-2 {a missing level fails} -body {
-    stage::cmref_from_log "op done\n" 1.2
-} -returnCodes error -match glob -result {*no cmref_level*}
-test cmref-3 {a garbled level fails} -body {
-    stage::cmref_from_log "cmref_level nan\n" 1.2
+test vtop-1 {the top-plate level is read from its log line} -body {
+    stage::vtop_from_log "op done\nvtop_level 0.627276\n" 1.08
+} -result 0.627276
+test vtop-2 {a log without the level fails} -body {
+    stage::vtop_from_log "op done\n" 1.08
+} -returnCodes error -match glob -result {*no vtop_level*}
+test vtop-3 {a garbled level fails} -body {
+    stage::vtop_from_log "vtop_level nan\n" 1.08
 } -returnCodes error -match glob -result {*not a number*}
-test cmref-4 {a level beyond the supply fails} -body {
-    stage::cmref_from_log "cmref_level 1.25\n" 1.2
+test vtop-4 {a level outside the supply fails} -body {
+    stage::vtop_from_log "vtop_level 1.5\n" 1.08
 } -returnCodes error -match glob -result {*outside the supply*}
+test solver-1 {decks run on KLU unless the default solver is asked for} -body {
+    set ::env(SIGNOFF_HEADER) [info script]
+    set ::env(SIGNOFF_NETLIST) [info script]
+    stage::clocking {50e-9}
+    set klu [stage::conversion_deck solver {0.3} 0 "Vdda vdda 0 pwl(0 0 1u {vdd})" unpowered]
+    stage::solver sparse
+    set sparse [stage::conversion_deck solver {0.3} 0 "Vdda vdda 0 pwl(0 0 1u {vdd})" unpowered]
+    stage::solver klu
+    list {*}[regexp -line -inline {^\.option .*$} $klu] {*}[regexp -line -inline {^\.option .*$} $sparse]
+} -result {{.option method=gear reltol=1e-4 klu} {.option method=gear reltol=1e-4 sparse}}
+test solver-2 {an unknown solver fails} -body {
+    stage::solver umfpack
+} -returnCodes error -match glob -result {*unknown solver*}
+test warmup-1 {warm-up repeats its input, and one conversion cannot show a repeat} -body {
+    list [stage::warmup 3 -0.3] [catch {stage::warmup 1 0.0}]
+} -result {{-0.3 -0.3 -0.3} 1}
+set warm "conversion 0 0.0031 0 0 0 0 0 0\nconversion 1 0.00052 0 0 0 0 0 0\nconversion 2 0.00047 0 0 0 0 0 0\nconversion 3 0.00049 0 0 0 0 0 0\nconversion 4 0.3 1 1 1 1 1 1\n"
+test warmup-2 {the repeat is found among the warm-up conversions only} -body {
+    stage::warmup_cycles test $warm 4
+} -output "warm-up of test repeats after 3 of 4 conversions\n" -result 3
+test warmup-3 {a residue still moving at the last warm-up conversion fails} -body {
+    stage::warmup_cycles test [string map {0.00049 0.00060} $warm] 4
+} -returnCodes error -match glob -result {*warm-up of test*moves by 0.1300 mV*}
+test warmup-4 {a missing warm-up conversion fails} -body {
+    stage::warmup_cycles test [string map {"conversion 1 " "conv 1 "} $warm] 4
+} -returnCodes error -match glob -result {*3 of 4 conversions*}
+test warmup-5 {a deck counts its conversions after the warm-up} -body {
+    stage::clocking {50e-9}
+    set deck [stage::conversion_deck warm [concat [stage::warmup 3 0.0] {0.3}] 3 "Vdda vdda 0 {vdd}" unpowered]
+    regexp -line -inline {^meas tran current_vdda .*$} $deck
+} -result {{meas tran current_vdda avg i(vdda) from=175n to=225n}}
 test log-1 {a transient operating point fails the run} -body {
     spice::check_log transfer "Note: Transient op started\nNote: Transient op finished successfully\n"
 } -returnCodes error -match glob -result {*Transient op started*}
@@ -98,5 +129,24 @@ test env-1 {a bench outside signoff fails} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
     spice::env SIGNOFF_DIR
 } -returnCodes error -match glob -result {*not set*}
+
+test levels-1 {loop levels are read 2 ns before clk rises ahead of the next conversion} -body {
+    stage::clocking {50e-9}
+    regexp -inline {at=\S+} [lindex [split [stage::levels 0 first] \n] 1]
+} -result at=48n
+test levels-2 {levels are taken in the order they were measured} -body {
+    set log "levels last 0.54 0.12 0.543 0.96 0.16 0.97 0.15 0.561\nlevels first 0.53 0.12 0.543 0.96 0.16 0.97 0.15 0.548\n"
+    stage::level_figures $log
+} -result {vx_cm_v 0.5400 tail_v 0.1200 vtop_v 0.5430 refup_p_v 0.9600 refdn_p_v 0.1600 refup_n_v 0.9700 refdn_n_v 0.1500 out_cm_v 0.5610 outcm_first_error_mv 12.00}
+test levels-3 {the first conversion's common-mode error is a distance, above vcm too} -body {
+    set log "levels last 0.54 0.12 0.543 0.96 0.16 0.97 0.15 0.561\nlevels first 0.53 0.12 0.543 0.96 0.16 0.97 0.15 0.5635\n"
+    lindex [stage::level_figures $log] end
+} -result 3.50
+test levels-4 {a log without the first conversion's levels fails} -body {
+    stage::level_figures "levels last 0.54 0.12 0.543 0.96 0.16 0.97 0.15 0.561\n"
+} -returnCodes error -match glob -result {*levels first*}
+test levels-5 {a garbled level fails} -body {
+    stage::level_figures "levels last 0.54 0.12 0.543 0.96 0.16 0.97 0.15 0.561\nlevels first 0.53 0.12 nan 0.96 0.16 0.97 0.15 0.548\n"
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
