@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a failure met while designing Tusra, with its cause and what was done about it. No block is drawn yet, so every figure here comes from the schematic.
+Each note records a failure met while designing Tusra, with its cause and what was done about it. The OTA and the two followers are drawn; a figure from a bench of the stage comes from those cells extracted unless the note says schematic.
 
 OTA open-loop gain below the plan
 ---------------------------------
@@ -20,12 +20,17 @@ The plan asks the telescopic OTA for at least 60 dB of open-loop gain at every c
    * - 2: input pair 30u/0.4u, cascodes 100u/1u, 340 uA tail, cascode bias riding on the tail
      - 48.2 / 51.1 / 46.1 / 42.0
      - 81 / 115 / 68 / 40
+   * - 3: attempt 2 with the input pair's Cgd neutralised, vx at the replica level vtop, split loads under a common-mode error amplifier (schematic, ``ota`` bench)
+     - 48.5 / see below / 45.5 / see below
+     - 131 at tt (``loopgain``, schematic)
 
 Cause. The kit's sg13_lv NMOS gives a gm/gds of only 14 to 21 at 0.15 to 0.2 V of Vds and L of 0.5 to 1 um (against 60 to 100 for the PMOS), and the telescopic stack has only out - vx + Vgs, about 0.36 V at ff_hot, for the input pair and the NMOS cascode together. The input pair's Cgd, multiplied by the cascode's gain, adds about 250 fF at vx, which holds beta near 0.32. Wider, longer or faster devices moved A0 x beta by about 10 %.
 
 Effect. The static gain error, 1/(A0 beta), is 0.9 to 2.5 % against the specification's 0.5 %. The low side of the output loses most of its gain at ff_hot (20 dB at vcm - 0.12 V), so the residue is compressed there.
 
-Status. Open, and listed in signoff/pending. The specification fixes a telescopic OTA without gain boosting; a lower virtual-ground common mode (about 0.50 V) helps ff_hot by 2 to 3 dB and is the next attempt.
+Third attempt. Two cross-coupled MOS capacitors, each gate on one input and source and drain on the other side's input-pair drain, cancel the Miller part of Cgd: the OTA's input capacitance at 100 kHz fell from 261 to 118 fF (schematic, tt, OTA with the stage's load), and the loop-gain bench's feedback factor rose from 0.388 to 0.499 at tt. The top plates now sample vtop from a replica of the input device, so the tail sits at 0.11 to 0.14 V at every corner and ff_hot no longer runs its stack high. With the outputs held at vcm + 0.2 V and vcm - 0.2 V per side (``make sim BENCH=ota``, schematic), A0 is 48.5 dB at the centre and 35.9 and 33.6 dB at the ends at tt, and 45.5, 28.2 and 26.9 dB at ss_hot. A smaller drop in the cascode bias's resistor (2 um instead of 10) gave the NMOS cascode more room at the low end: the low end at tt rose to 36.5 dB, but the centre fell to 44.8 dB and ss_hot's ends did not move, because there the PMOS side sets them (1.08 V leaves the PMOS load and cascode 0.32 V with the output at 0.76 V). That setting was dropped. The stage's gain bench at tt went from 1.84 % to 1.66 % (drawn cells, extracted).
+
+Status. Open, and listed in signoff/pending. Three attempts are recorded here. What limits the gain error now is A0 at the centre of the output (45 to 48 dB), which sizing in this kit cannot raise at 1.08 V (the architecture's table of gm/gds at low Vds); the figures of the full sign-off run are in the README.
 
 Settling against a drifting reference
 -------------------------------------
@@ -45,7 +50,60 @@ In a first run of ten mismatch samples at tt (``make sim BENCH=thresholds``) the
 Common-mode loop held in one phase
 ----------------------------------
 
+This note describes the switched-capacitor CMFB as it was before its error amplifier (next note).
+
+
 Held in charge transfer, the switched-capacitor CMFB's loop gain stays below 0 dB at tt, ss_hot and ff_hot (peaks of -3.1, -2.3 and -4.3 dB): the sensing and refreshed capacitors (about 150 fF) drive load gates of about 3 pF. At ss_cold it peaks at +0.7 dB near 35 MHz and crosses 0 dB at 25.7 and 47.2 MHz with 173 and 149 deg of margin (``make sim BENCH=stability CORNER=ss_cold``). The stability bench takes such a band-limited loop's margin at each crossing, against the phase at its peak, because below 0 dB the phase says nothing about the loop's sense. Such a loop cannot ring, but it corrects little of a common-mode step within one phase, and the output common mode relies on the cycle-by-cycle charge exchange.
+
+Common-mode error amplifier
+---------------------------
+
+The CMFB now senses the outputs on 100 fF capacitors, refreshed each tracking phase by 200 fF capacitors emptied at vcm, so the sensed line settles at the output common mode itself. A small error amplifier (60 uA, NMOS pair, diode loads) compares the line with vcm and drives a controlled part of the PMOS load through a 1 : 3 mirror. The fixed part of the load, biased from a replica at its own current density, carries 75 uA a side, less than half the tail.
+
+Measured at the OTA's own sensing inputs, the first version's loop had only 18 to 20 dB at tt and 17 dB at ss_hot (``ota`` bench of the time, schematic). The reason is that vx follows the output common mode: through C2, and in the stage through the followers too. The input pair then works as a source follower on its tail, and the tail's low output resistance at 0.12 V of Vds (gm/gds of about 16) takes most of a common-mode current. With vx held still the same loop had 46 dB. The tail's bias mirror already tracks the tail's drain, which lowers vbn as the tail rises and brings back part of the tail's resistance; the rest of the loop's gain comes from the amplifier's 1 : 3 mirror, short input devices (little gate capacitance against the sensing capacitors) and fixed loads twice as long as the controlled ones. Broken at the outputs, where both sides of the stability bench's probe are driven in phase and everything that acts on the output common mode is inside the loop, the stage's common-mode loop has about 51 dB at 100 kHz and 58 deg of margin at tt (schematic). A 50 mV step on both outputs at the start of phi2 is within 0.2 to 0.5 mV by phi2e at the four corners, and the static output common mode sits 0.6 to 4.5 mV off vcm (``cmfb_step``, OTA with the stage's load, schematic). With fixed loads of 320 um the static offset was 7 to 12 mV.
+
+A bench fault met on the way: the stability fixture's first common-mode probe was put on nodes named sensep and sensen, which in the frozen fixture are the replica followers' outputs. The OTA's outputs were tied to vrefp and vrefm, and the operating point looked like an OTA pinned at its rails. The probe nodes now have names of their own.
+
+Top plates at a replica level
+-----------------------------
+
+The top plates now sample vtop, made by tusra_vtop: one finger of the OTA's input pair at the same current, with its cascode and the cascode bias that rides on the tail, and a resistor that holds its tail at 0.125 V. The replica followers of the bias loop hang from the same node, so the followers' shifts are referred to vtop and vx comes back to vtop in charge transfer. vtop is 0.543 V at tt, 0.627 at ss_cold, 0.578 at ss_hot and 0.461 at ff_hot (operating point of the cell with the OTA's bias diode). The top-plate bootstrap draws about 0.25 pC from its input each cycle, which pulled vtop 3 mV low at the sampling instant at ss_cold and put vx about 8 mV low at tt, so the bootstrap is fed from a second copy of the replica (vtopcopy).
+
+A first version also moved both follower targets by 4/3 of the input common mode's error, sensed through resistors from inp and inn, so that vx stays at vtop whatever the input common mode. It held vx within 1.7 mV over +-20 mV of input common mode at ss_cold, but the 3/7 resistor network halved the bias loops' bandwidth: after the stage's start the loops took 1.1 to 2.2 us to settle, and from the same start a run of sixteen +0.3975 V conversions at tt moved the held residue by 0.24 mV a conversion for the first five and still by 0.03 mV after thirteen, where the loop without the network moved by 0.39 mV at first and by less than 0.02 mV after eight. The warm-up of every bench would have needed some 40 conversions. That version is not in the design, and the input common-mode rows show what it leaves (signoff/pending).
+
+Warm-up before a conversion counts
+----------------------------------
+
+Every transient bench of the stage runs warm-up conversions of a +0.3975 V input (a +0.39 V residue), eleven or fourteen of them (transfer), and counts nothing before the held residue repeats within 0.01 % FS (0.08 mV) between two consecutive conversions. It prints ``warmup_cycles``, the conversion after which the residue kept repeating to the end of the warm-up, and fails if the last two warm-up conversions differ by more. The start-up bench is its own warm-up and prints the same figure over its 56 conversions.
+
+The warm-up input has a full-scale residue because a zero residue shows nothing: with the earlier CMFB at tt, fourteen conversions of 0 V repeated within 1 uV from the second one on, while the output common mode rose from 0.533 to 0.577 V. On the circuits of commit 5609660 (before the error amplifier), runs of the warm-up alone repeated after 3 conversions at tt and ss_cold, 4 at ss_hot and 8 at ff_hot (reltol 1e-3, 1 ns), and 9 at ff_hot at reltol 1e-4. The warm-up also showed a memory of the previous conversion: the -0.3 V code centre read -0.72 mV after a 0 V conversion and -2.10 mV after the +0.3975 V warm-up (transfer, tt), about 0.2 % of the input step.
+
+The same warm-up gives the solver comparison of the first review: the transfer bench's code centres at tt under KLU and under ngspice's default solver, from a converged start, are 0.0015 mV apart at most (2.0527 against 2.0542 mV of residue error; ``make solvers`` on the circuits of commit 5609660).
+
+Settling references that disagree
+---------------------------------
+
+The settling bench now converts its inputs once more with the clock held low for 50 ns and for 100 ns instead of 25, that is with two and four times the charge-transfer time, and fails when the two references differ by more than 0.005 % FS. On the circuits of commit 5609660 they differ by 0.019 % FS at tt (+0.384682 against +0.384811 V, and -0.384787 against -0.384936 V) and by 0.015 % FS at ff_hot. Both magnitudes grow from the shorter to the longer reference, and the 20 MS/s conversions are larger than either, so the stage moves slowly during a long charge transfer. The bench therefore reports no figure, and the settling rows stay open until that drift is found.
+
+The P follower's inner loop
+---------------------------
+
+The drawn P follower's own loop bench (``follower_p_loop``: the loop opened at the shunt device's gate, loaded by six C1 units behind the multiplexer switch) found 13.6 to 30.9 deg of margin, and the schematic 11.9 to 30.0: the loop had 41 to 49 dB of gain and crossed near 900 MHz. The stage's benches had not seen it, because none of them opens that loop. A stronger damping zero on the shunt node (6 um of rppd and 20 um of MIM to vdda, against 20 um and 8 um) makes the node dominant, and the loop now crosses at 0.35 to 0.65 GHz with 57.6 to 82.8 deg on the schematic and 55.9 to 80.6 deg drawn. It costs 0.1 to 1.3 dB of supply rejection and up to 5 % of the follower's noise at ff_hot. A larger capacitor costs rejection at ss_cold, where XM2 runs in triode and the shunt node moves further than vdda, and a smaller one costs noise through XRZ.
+
+The follower bench's rejection figure had an artefact of its own: the bias filters drift by up to 128 uV over its 64-sample record, and that ramp leaked into the 1.25 MHz bin about as much as the tone. The bench now takes the least-squares line out of the record before the bin sum and prints the drift. The old P follower's ff_hot figure went from 55.7 to 48.6 dB.
+
+One attempt each on G3 and G8 was run on the follower bench at four corners and not adopted. A self-cascoded N follower input device raised its gain to 0.948 / 0.958 / 0.946 / 0.910 (tt / ss_cold / ss_hot / ff_hot) but cost rejection (37.3 dB at ss_hot), noise and input capacitance (25 to 46 fF). A P follower without XRC, with a longer cascode, gave 39.4 to 49.5 dB of rejection: there is no headroom at 1.08 V for a cascoded sink.
+
+Drawing the core
+----------------
+
+The three cells are drawn by layout/draw_core.py from the kit's PCells, one at a time, and checked by signoff (DRC, LVS with Magic and netgen, extraction). What went wrong on the way:
+
+- The n-well fill covered the N follower's isolated p-well, which shorted vdda to out and hid the input device. The fill now stops short of it.
+- Shapes on the MIM wiring fell off the grid; every coordinate is snapped to 5 nm. Via pads below the minimum metal area got patches, and the guard rings' Metal1 is closed around each corner.
+- In the OTA, the CMFB capacitors first sat in the bottom row, and their long wiring put 70 fF on the sensed line and about 90 fF on each refreshed plate, which cost the common-mode loop some 5 dB. They now sit beside the sensing switches and the error amplifier.
+- An output track of the output-short switch ran beside the sensed line with 6.5 fF from the cell's output; with the loop broken at the outputs that coupling closed a local loop around the probe and took 12 dB off the measured gain. The short now sits with the cascodes.
+- Each input first coupled 7.5 fF to its own drain, and the opposite drains unequally (8.9 against 3.0 fF). Ordered tracks (inputs beside the pair, a ground track, then the drains) bring that to 1.6 and 1.8 fF on the own side and 2.7 and 2.9 fF across, which over-neutralises slightly. The extracted OTA's input capacitance at 100 kHz is therefore negative (-60 fF at ss_hot, ``ota`` bench): the drains' gain at low frequency multiplies the small excess.
 
 Time step collapse at a loose tolerance
 ---------------------------------------

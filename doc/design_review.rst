@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -75,10 +75,80 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - G1
      - The whole stage had no DC operating point (at tt ngspice went on from a transient one, whose end state depends on the solver; at ss_cold it stopped), so every transient figure started from an arbitrary state.
      - high
-     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors, the next stage's capacitors, the CMFB line at the replica level), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. The warm-up check (held residue repeating within 0.01 % FS) is not built yet, and neither is the recorded comparison of both solvers at tt.
-     - ``spice::check_log`` in every bench run; ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run.
+     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors at their input or vtop plus vddd, the next stage's capacitors, the CMFB's sensing line at vcm), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. Every transient bench warms up on a full-scale residue (eleven conversions, fourteen in transfer) and fails unless the held residue repeats within 0.01 % FS before it counts.
+     - ``spice::check_log`` and ``warmup_cycles`` in ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run; ``make solvers`` (KLU against the default solver at tt, 0.0015 mV apart on the circuits of commit 5609660).
+   * - G2
+     - The switched-capacitor CMFB drove about 2.4 pF of load gates from about 130 fF of sensing; held in charge transfer its loop gain peaked at -3 dB, and the output common mode took tens of cycles to settle.
+     - high
+     - Sensing capacitors refreshed to the output common mode drive a small error amplifier, which drives a controlled part of the load through a 1 : 3 mirror; the fixed part carries 75 uA a side, less than half the tail (H2).
+     - ``stability`` prints the common-mode loop's gain (row cm_loop_gain, at least 20 dB) and margin at every corner; ``cmfb_step`` (row cm_step, a 50 mV step within 5 mV by phi2e); ``transfer`` prints the output common mode at the first counted conversion (row cm_first_conversion, within 10 mV).
+   * - G3
+     - About 250 fF of vx's 310 fF was the input pair's Cgd times the cascode's gain, and A0 x beta was 40 to 115.
+     - high
+     - Cross-coupled MOS capacitors neutralise the input pair's Cgd; the stack's bias was tried for the ends of the residue and kept for the centre (design notes, third attempt). The followers' gain of 0.95 was reached by the P follower only; one N follower attempt is recorded and not adopted.
+     - ``ota`` prints A0 at vcm and at vcm +- 0.2 V per side; ``loopgain`` prints beta and A0 x beta (stretch row loop_gain_target, 250); ``gain`` at every corner. The recorded gain run near the code edges is not made yet.
+   * - G4
+     - vx's common mode was set by charge around vcm while the input device's Vgs runs from 0.37 V (ss_cold) to 0.19 V (ff_hot), so the OTA's tail sat far from its 0.1 to 0.15 V.
+     - high
+     - tusra_vtop, a replica of the input device at its current density, gives vtop; the top plates sample it, the replica followers hang from it, and the top-plate bootstrap is fed from a second copy (H1). Moving the follower targets with the input common mode (H3) was built and not adopted, because it slowed the bias loops past the benches' warm-up (design notes).
+     - ``gain`` and ``transfer`` print vx's common mode, the OTA's tail, vtop and the four follower outputs at every corner; the input common-mode rows run at every corner.
+   * - G5
+     - A clock cycle cost 39 to 55 CPU-s and psrr could not run in CI.
+     - high
+     - KLU once the operating point converges, reltol 1e-3 and 1 ns steps where the figure allows it, gain on 100 ns cycles. A cycle costs 10 to 15 CPU-s at reltol 1e-3 and 27 to 31 CPU-s at 1e-4 at tt; the comparator and clock generator were not made leaner.
+     - doc/cpu_budget.rst from the full sign-off run; psrr stays outside CI (signoff/pending).
+   * - G6
+     - The settling reference (a 525 ns charge transfer) moved by about 0.8 mV over its long phase, so it was not the stage's own settled value.
+     - medium
+     - References at two and four times the charge-transfer time, which must agree within 0.005 % FS, or the bench fails.
+     - ``settling`` prints ``reference_difference_pct``; it fails at tt (0.019 % FS) and ff_hot (0.015) on the circuits of commit 5609660, and the cause is open.
+   * - G7
+     - The gain bench's slopes came from two inputs 20 mV apart.
+     - medium
+     - Not built yet: the bench still takes two inputs per code, now after the warm-up.
+     - ``gain`` at every corner; signoff/pending.
+   * - G8
+     - The P follower's vdda rejection rested on a tuned resistor.
+     - medium
+     - One attempt without the cancellation (design notes) gave 39 to 50 dB and was not adopted; the row stays open.
+     - ``follower`` at every corner (the record's drift now taken out).
    * - G9
      - The followers' bias filters (about 1 Mohm and 2 pF) had no bypass at power-up, and the code-6 residue still moved 23 cycles after a 1 us ramp at every corner.
      - medium
      - Two timers in the reference bias loop, started by its supply detector: hold parks both loops until ibias and the mirrors are up, and pup, which lasts longer, bypasses every follower filter (ibias, sink and cascode bias) until ibias has settled to about a millivolt. The remaining drift after pup falls comes from the filter capacitor's gate current (design notes, slow start-up).
      - ``startup`` at every corner, 56 cycles after the ramp. The output common mode is not yet checked there.
+   * - G10
+     - The noise estimate of 190 uVrms at tt rested on beta of 0.39.
+     - low
+     - beta is now 0.50 at tt on the schematic; the noise bench is rerun in the full sign-off.
+     - ``noise`` at every corner.
+   * - H1
+     - A 1 : 3 divider before the top plates would have put vx at 0.499 V against 0.315 V at ff_hot, because the shifts are referred to vtop.
+     - high
+     - The top plates sample vtop directly; the replica followers hang from the same node.
+     - G4's runs.
+   * - H2
+     - A split load without an error amplifier lowers the CMFB's loop gain.
+     - high
+     - The error amplifier of G2.
+     - G2's rows.
+   * - H3
+     - 20 mV of input common mode moves vx by 55 to 80 mV.
+     - high
+     - Built (follower targets moved by 4/3 of the input common mode's error) and not adopted; open in signoff/pending.
+     - the four input common-mode rows at every corner.
+   * - H4
+     - The NMOS stack left its cascode 5 to 85 mV at the low end of the output.
+     - medium
+     - Tried and measured (design notes, third attempt); the bias stays set for the centre, because at ss_hot the PMOS side sets the ends.
+     - ``ota`` with the outputs at vcm +- 0.2 V per side at every corner.
+   * - H5
+     - The CI time estimate for psrr on transistors.
+     - medium
+     - psrr stays a make target outside CI; the model record is not built yet.
+     - doc/cpu_budget.rst; the README gives the CI wall time.
+   * - L1
+     - The drawn P follower's own loop, opened at its shunt device's gate, had 12 to 31 deg of margin; no stage bench opens that loop.
+     - high
+     - A stronger damping zero on the shunt node (design notes).
+     - ``follower_p_loop`` in signoff/tusra_follower_p.toml at every corner, extracted.

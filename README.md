@@ -44,23 +44,24 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make signoff` | the stage's sign-off: `signoff run signoff/tusra.toml`, every bench at every corner |
+| `make signoff` | draws the core (`make layout`), then signs off the three drawn cells (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`: DRC, LVS, extraction and each cell's loop) and the stage (`signoff/tusra.toml`, every bench at every corner) |
 | `make test` | the tests of the measurement scripts (tcltest) |
 
-`signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
+`signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository, and so are Magic and netgen, which it runs for LVS and extraction. The drawing script needs KLayout's Python module (`$PYTHON_EXE`, or `python3` with the `klayout` package). Each of the four sign-off runs ends with its own verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib where they are missing, runs `make test` and then `make signoff`, and prints the pending list. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about six CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it. Its last run, on the circuits of commit f5f2cf6, took 68 minutes with eight samples at a time (34 CPU-minutes a sample), and its figures are in the table above.
+CI (`.ci/run`) installs Tcl and tcllib, and KLayout's Python module, where they are missing, runs `make test` and then `make signoff`, and prints the pending list and its wall time. The supply-rejection bench is not part of CI: its ten samples of 65 conversions cost about six CPU-hours at the tolerance its figure needs, so it lives in `sweeps/tusra.toml` and `make psrr` runs it. Its last run, on the circuits of commit f5f2cf6, took 68 minutes with eight samples at a time (34 CPU-minutes a sample), and its figures are in the table above.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, hand-written SPICE subcircuits; tusra_stage holds the instances |
+| layout/ | draw_core.py, which draws the OTA and both followers from the kit's PCells (the GDS is built, never committed) |
 | benches/ | ngspice decks and Tcl command benches, one for each row of the limits, and block benches |
 | scripts/ | measurement and stimulus procedures in Tcl |
 | signoff/ | the configuration, the locked limits copied in, and the pending list |
 | tests/ | tcltest files; tests/faults holds planted faults |
-| doc/ | design review, design notes, CPU budget |
+| doc/ | design review, design notes, CPU budget, pictures of the drawn cells |
 
 ## Ports of tusra_stage
 
