@@ -105,6 +105,13 @@ The three cells are drawn by layout/draw_core.py from the kit's PCells, one at a
 - An output track of the output-short switch ran beside the sensed line with 6.5 fF from the cell's output; with the loop broken at the outputs that coupling closed a local loop around the probe and took 12 dB off the measured gain. The short now sits with the cascodes.
 - Each input first coupled 7.5 fF to its own drain, and the opposite drains unequally (8.9 against 3.0 fF). Ordered tracks (inputs beside the pair, a ground track, then the drains) bring that to 1.6 and 1.8 fF on the own side and 2.7 and 2.9 fF across, which over-neutralises slightly. The extracted OTA's input capacitance at 100 kHz is therefore negative (-60 fF at ss_hot, ``ota`` bench): the drains' gain at low frequency multiplies the small excess.
 
+Feedback factor of the drawn cells
+----------------------------------
+
+With the OTA and the followers extracted, the loop-gain bench at tt gives a feedback factor of 0.387 against 0.208 conventional, a ratio of 1.86 against the limit of 1.8, where the schematic gave 0.499 and 2.35 (``make sim BENCH=loopgain``, on the tree of commit 886c82f, and on the schematic in a copy of it). A0 x beta fell from 131 to 99. The drawn cells add about 110 fF to each virtual ground. Where it sits has not been traced yet. The first suspect is the followers' battery capacitors, whose bottom plates (Metal5) sit on vx with their parasitic to the substrate, which the schematic's capacitor model leaves out; turning them over moves that parasitic to the gate and lowers the followers' gain instead.
+
+The planted circuit fault moved with the layout. It used to tie the P follower's battery capacitor to vssa in the follower's schematic, but the stage's benches now simulate the followers from their layout, so the patched schematic no longer reaches them. A fault in the multiplexer (its fixed P units on vtop) took the loop-gain bench's operating point into a transient start, which is no catch. The planted fault is now a slipped decimal point in the ladder (16 um for 1.6 um in one resistor of the string), which puts the outer thresholds 63 mV off at tt (``make sim BENCH=thresholds`` on a patched copy).
+
 Time step collapse at a loose tolerance
 ---------------------------------------
 
@@ -120,6 +127,8 @@ Cause. In tracking, several nodes hold charge only: the boost capacitors of the 
 Fix. Every stage deck states the level each of those nodes holds in steady tracking: the boost tops and gates at the input plus vddd, the next stage's capacitors and the shorted outputs at vcm, and the CMFB line at the OTA's replica level cmref, which a short operating point of the OTA's bias branch gives at the corner under test. Stage transients use KLU. A run whose log shows "Transient op started" now fails. With both, four-conversion runs of the stage deck (inputs 0, +0.3, -0.3 and +0.3 V) start from a converged operating point at all four corners. The start-up bench is the exception. With every supply at zero Newton finds no solution at all among the unbiased devices (gmin and source stepping fail even there), so that deck starts the transient from 0 V on every node (uic), which is the exact state of an unpowered stage, and its 20 uA bias sink ramps with the supplies instead of pulling an unpowered ibias 20 V below ground.
 
 The power-up timers of the reference bias loop (slow start-up, below) brought the failure back at ss_cold: with their capacitors held only by a weak, long PMOS, gmin and source stepping failed again at reltol 1e-3 (``make sim BENCH=transfer CORNER=ss_cold``, whose decks then fell back to reltol 1e-4). Their capacitors are charge-holding nodes too, run out to vdda in steady state, and the decks now state that level; the stage deck then converges at all four corners at reltol 1e-3 and 1e-4 (operating point and 2 ns of transient, inputs 0 and +0.3 V).
+
+In the full sign-off run of commit 82cc78c the failure is back at ss_cold for every stage deck (transfer, settling and gain, and at reltol 1e-4 too): gmin and source stepping fail, and the transient start stops with "timestep too small" on vcm. The operating point of the gain deck alone was rerun at ss_cold with one block at a time returned to an earlier version: the OTA of commit 5609660, the reference bias loop with the input common-mode network, the P follower before its new damping zero, the top-plate level stated at vtop, and a zero first input. Each still failed, so the cause is not one of those blocks by itself, and it is not traced yet. The frozen deck of noise converges at ss_cold; the stability deck, on the same fixture, had not converged after 50 minutes of stepping in that run.
 
 Sub-ADC operating point at ss_cold
 ----------------------------------

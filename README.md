@@ -19,24 +19,27 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). All but supply rejection were made by one full sign-off run, `.ci/run` on a clean clone of commit f5f2cf6 on 2026-12-21, which ended in SIGNOFF OPEN after 2261 s on 8 cores. Supply rejection comes from `make psrr` on the same circuits the same day. Every transient figure except start-up starts from a converged operating point, but after a single warm-up conversion, which does not yet leave the output common mode settled (see the design notes). Rows that miss are listed, with their reasons, in `signoff/pending`.
+The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. The figures below come from one full sign-off run, `.ci/run` on a clean clone of commit 82cc78c on 2026-12-21 (see the last paragraph for its verdict). Supply rejection was not rerun on these circuits; its last figures (`make psrr` on commit f5f2cf6, schematic, before the error amplifier and the drawn cells) are kept in signoff/pending. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residue error at the code centres | <= 20 mV | 1.7 | | | |
-| Largest residue over 95 % of the range | <= 400 mV | 318 | 319 | 319 | 311 |
-| Feedback factor ratio (0.388 against 0.189) | >= 1.8 | 2.05 | | | |
-| Settling error | <= 0.05 % FS | 0.079 | 0.404 | 0.175 | 0.126 |
-| Static gain error | <= 0.5 % | 1.84 | 1.55 | 2.25 | 1.74 |
-| Input noise at 85 C, estimate | <= 170 uVrms | 190 | 171 | 171 | 200 |
-| Supply rejection, 10 samples (`make psrr`) | >= 46 dB | 41.8 to 50.4 | | | |
+| Residue error at the code centres | <= 20 mV | 3.8 | | | |
+| Largest residue over 95 % of the range | <= 400 mV | 320 | no operating point | 317 | 319 |
+| Feedback factor ratio (0.387 against 0.208) | >= 1.8 | 1.86 | | | |
+| Settling error | <= 0.05 % FS | references 0.041 % FS apart | no operating point | 0.127 apart | 0.062 apart |
+| Static gain error | <= 0.5 % | 1.66 | no operating point | 2.81 | 1.22 |
+| Input noise at 85 C, estimate | <= 170 uVrms | 157 | 153 | 153 | 161 |
 | Threshold error, 10 samples | <= 50 mV | 29 | 43 | 27 | 37 |
-| Power | <= 6 mW | 2.28 | | | |
-| Phase margin, worst loop | >= 45 deg | 75.5 | 74.1 | 75.1 | 76.8 |
-| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 37 | 34 | 43 | 30 |
+| Power | <= 6 mW | 2.45 | | | |
+| Phase margin, worst loop | >= 45 deg | 59.9 | see table note | 63.1 | 59.2 |
+| Common-mode loop gain (project row) | >= 20 dB | 50.8 | see table note | 46.8 | 47.0 |
+| Output common mode at the first counted conversion (project row) | <= 10 mV | 5.3 | no operating point | 4.3 | 23.6 |
+| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | time step too small | 35 | time step too small | 41 |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
-The stage now converts at every corner. The residue sits within 1.7 mV of its ideal value at every code centre at tt, the largest residue over the range stays near 0.32 V at all four corners, and the feedback factor is twice the conventional one. It is not yet a stage of the specification. The telescopic OTA reaches only 42 to 51 dB, which sets the gain error of 1.5 to 2.3 %. Settling, noise and supply rejection miss. After a 1 us supply ramp the stage settles within 30 to 43 cycles: a power-up sequence in the reference bias loop parks its two loops until the followers are biased and bypasses the followers' bias filters until ibias has settled. The design notes in doc/design_notes.rst give the cause of each miss.
+The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, and each cell's own loop has at least 45 deg of margin at every corner, extracted.
+
+With the drawn cells the stage is not yet where its schematic was. At ss_cold the whole stage finds no operating point again, which voids every stage transient there. Extraction lowers the feedback factor from 0.50 to 0.39 at tt and the followers' gain by about 3 %, the settling bench's two references disagree at every corner, and start-up stops on a time step at tt and ss_hot. Noise now meets its limit at every corner (153 to 161 uVrms at 85 C), and the common-mode loop has 47 to 51 dB where it had -3 dB. The design notes give the cause of each miss where it is known. That run was made on commit 82cc78c; the pending list was then brought up to date with its failures, and no full run was made on the commit that did so.
 
 ## Use
 
