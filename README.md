@@ -19,7 +19,7 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. The figures below come from one full sign-off run, `.ci/run` on a clean clone of commit 82cc78c on 2026-12-21 (see the last paragraph for its verdict). Supply rejection was not rerun on these circuits; its last figures (`make psrr` on commit f5f2cf6, schematic, before the error amplifier and the drawn cells) are kept in signoff/pending. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
+The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. The figures below come from one full sign-off run, `.ci/run` on a clean clone of commit 82cc78c on 2026-12-21 (its stage run had not finished when this was written, so its verdict is not recorded here; the figures are from the benches that had finished). Supply rejection was not rerun on these circuits; its last figures (`make psrr` on commit f5f2cf6, schematic, before the error amplifier and the drawn cells) are kept in signoff/pending. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The OTA and both followers are drawn, and every bench of the stage simulates the
 
 The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, and each cell's own loop has at least 45 deg of margin at every corner, extracted.
 
-With the drawn cells the stage is not yet where its schematic was. At ss_cold the whole stage finds no operating point again, which voids every stage transient there. Extraction lowers the feedback factor from 0.50 to 0.39 at tt and the followers' gain by about 3 %, the settling bench's two references disagree at every corner, and start-up stops on a time step at tt and ss_hot. Noise now meets its limit at every corner (153 to 161 uVrms at 85 C), and the common-mode loop has 47 to 51 dB where it had -3 dB. The design notes give the cause of each miss where it is known. That run was made on commit 82cc78c; the pending list was then brought up to date with its failures, and no full run was made on the commit that did so.
+With the drawn cells the stage is not yet where its schematic was. At ss_cold the whole stage finds no operating point again, which voids every stage transient there. Extraction lowers the feedback factor from 0.50 to 0.39 at tt and the followers' gain by about 3 %, the settling bench's two references disagree at every corner, and start-up stops on a time step at tt and ss_hot. Noise now meets its limit at every corner (153 to 161 uVrms at 85 C), and the common-mode loop has 47 to 51 dB where it had -3 dB. The design notes give the cause of each miss where it is known. That run was made on commit 82cc78c; the pending list was then brought up to date with the failures seen in it, and no full run was made on the commit that did so.
 
 ## Use
 
