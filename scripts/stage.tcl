@@ -124,8 +124,16 @@ namespace eval stage {
         refup_p {v(xstage.refup_p)} refdn_p {v(xstage.refdn_p)} refup_n {v(xstage.refup_n)} refdn_n {v(xstage.refdn_n)}
         out_cm {(v(outp)+v(outn))/2}}
 }
+# the vectors the probes read, for the deck's save list
 proc stage::probe_nodes {} {
-    return {v(xstage.vxp) v(xstage.vxn) v(xstage.xota.xcore_tail) v(xstage.vtop) v(xstage.refup_p) v(xstage.refdn_p) v(xstage.refup_n) v(xstage.refdn_n) v(outp) v(outn)}
+    variable probes
+    set nodes {}
+    foreach {name expression} $probes {
+        foreach node [regexp -all -inline {v\([^)]+\)} $expression] {
+            if {$node ni $nodes} { lappend nodes $node }
+        }
+    }
+    return [join $nodes]
 }
 proc stage::levels {index label} {
     variable tracking
@@ -165,7 +173,7 @@ proc stage::level_figures {log} {
 }
 
 # The top plates sample vtop, and the top-plate bootstrap holds its level plus vddd.
-# The replica in tusra_refbias sets it alone.
+# The replica tusra_vtop sets it alone.
 proc stage::vtop_level {} {
     set deck [join [list \
         "* top-plate level" \

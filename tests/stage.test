@@ -149,4 +149,8 @@ test levels-5 {a garbled level fails} -body {
     stage::level_figures "levels last 0.54 0.12 0.543 0.96 0.16 0.97 0.15 0.561\nlevels first 0.53 0.12 nan 0.96 0.16 0.97 0.15 0.548\n"
 } -returnCodes error -match glob -result {*not a number*}
 
+test levels-6 {the deck saves every vector the probes read, once each} -body {
+    stage::probe_nodes
+} -result {v(xstage.vxp) v(xstage.vxn) v(xstage.xota.xcore_tail) v(xstage.vtop) v(xstage.refup_p) v(xstage.refdn_p) v(xstage.refup_n) v(xstage.refdn_n) v(outp) v(outn)}
+
 cleanupTests
