@@ -128,7 +128,11 @@ Fix. Every stage deck states the level each of those nodes holds in steady track
 
 The power-up timers of the reference bias loop (slow start-up, below) brought the failure back at ss_cold: with their capacitors held only by a weak, long PMOS, gmin and source stepping failed again at reltol 1e-3 (``make sim BENCH=transfer CORNER=ss_cold``, whose decks then fell back to reltol 1e-4). Their capacitors are charge-holding nodes too, run out to vdda in steady state, and the decks now state that level; the stage deck then converges at all four corners at reltol 1e-3 and 1e-4 (operating point and 2 ns of transient, inputs 0 and +0.3 V).
 
-In the full sign-off run of commit 82cc78c the failure is back at ss_cold for every stage deck (transfer, settling and gain, and at reltol 1e-4 too): gmin and source stepping fail, and the transient start stops with "timestep too small" on vcm. The operating point of the gain deck alone was rerun at ss_cold with one block at a time returned to an earlier version: the OTA of commit 5609660, the reference bias loop with the input common-mode network, the P follower before its new damping zero, the top-plate level stated at vtop, and a zero first input. Each still failed, so the cause is not one of those blocks by itself, and it is not traced yet. The frozen deck of noise converges at ss_cold; the stability deck, on the same fixture, had not converged after 50 minutes of stepping in that run.
+In the full sign-off run of commit 82cc78c the failure is back at ss_cold for every stage deck (transfer, settling and gain, and at reltol 1e-4 too): gmin and source stepping fail, and the transient start stops with "timestep too small" on vcm. The operating point of the gain deck alone was rerun at ss_cold with one block at a time returned to an earlier version: the OTA of commit 5609660, the reference bias loop with the input common-mode network, the P follower before its new damping zero, the top-plate level stated at vtop, and a zero first input. Each still failed.
+
+Cause. Reruns of the transfer deck's start (2 ps of transient, so that its .ic lines hold) show that the search fails on the followers' bias loop: with the gates vgp and vgn stated, it converges at ss_cold by dynamic gmin stepping alone, and so do the circuits of commit f5f2cf6 with the same start. The P loop has a second stable state at ss_cold (the comment on the start-up clamps in tusra_refbias), and the replicas with tusra_refbias alone find their operating point there only by source stepping. Among the rest of the stage, Newton lands between the two states. (Earlier trials with a plain operating point had dropped the .ic lines, which ngspice applies only to a transient's start, and so proved nothing.)
+
+Fix. The conversion decks first find the loop's levels on the replicas, tusra_vtop and tusra_refbias alone (the deck that gave vtop), and give them as a .nodeset, not an .ic, so that the loop stays closed in the stage's own operating point. At ss_cold the replicas alone give vgp = 0.3129 V and vgn = 0.6265 V, and the stage then settles at 0.3129 and 0.6264 V with sensep 0.07 mV above vrefp; its operating point converges by dynamic gmin stepping (transfer, ss_cold, ``signoff sim signoff/tusra.toml transfer --corner ss_cold``). The frozen fixture of stability, loopgain and noise cannot take that fix: an AC deck has no transient start, and a .nodeset on the same gates, on the sense outputs and on the virtual grounds still left its operating point at ss_cold to a transient start. Its stability and common-mode loop rows at ss_cold stay open (signoff/pending).
 
 Sub-ADC operating point at ss_cold
 ----------------------------------

@@ -173,31 +173,51 @@ proc stage::level_figures {log} {
 }
 
 # The top plates sample vtop, and the top-plate bootstrap holds its level plus vddd.
-# The replica tusra_vtop sets it alone.
-proc stage::vtop_level {} {
+# The replica tusra_vtop sets it alone. The same deck finds the gate levels vgp and
+# vgn of the followers' bias loop, on the replicas and tusra_refbias alone, in
+# tracking as at the start of a conversion deck. At ss_cold the whole stage finds
+# no operating point without them: the P loop has a second stable state there (see
+# tusra_refbias), and Newton lands between the two. The conversion decks give these
+# levels as .nodeset, so their operating point is still the stage's own.
+proc stage::bias_levels {} {
     set deck [join [list \
-        "* top-plate level" \
+        "* top-plate level and the followers' bias loop" \
         [spice::preamble {}] \
         "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" \
+        "Vcm vcm 0 [volts $::stage::vcm]" "Vrefp vrefp 0 0.96" "Vrefm vrefm 0 0.16" \
+        "Vphi1 phi1 0 {vdig}" "Vphi1b phi1_b 0 0" \
         "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
         "XMbias ibias ibias vdda vdda sg13_lv_pmos w=4u l=1u" \
         "Xvtop vdda vssa ibias vtop tusra_vtop" \
-        ".control" "op" "let level = v(vtop)" "echo \"vtop_level \$&level\"" ".endc" ".end"] \n]
-    return [vtop_from_log [spice::run vtop_level $deck] $::env(SIGNOFF_VDD)]
+        "Xrepp vdda vssa ibias vtop sensep vgp phi1 phi1_b pup pup_b tusra_follower_p" \
+        "Xrepn vdda vssa ibias vtop sensen vgn phi1 phi1_b pup pup_b tusra_follower_n" \
+        "Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias" \
+        ".control" "op" \
+        "let level = v(vtop)" "echo \"vtop_level \$&level\"" \
+        "let level = v(vgp)" "echo \"vgp_level \$&level\"" \
+        "let level = v(vgn)" "echo \"vgn_level \$&level\"" \
+        ".endc" ".end"] \n]
+    return [bias_from_log [spice::run bias_levels $deck] $::env(SIGNOFF_VDD)]
 }
 
-proc stage::vtop_from_log {log supply} {
-    if {![regexp -line {^vtop_level\s+(\S+)\s*$} $log -> level]} { error "vtop level: no vtop_level line in the log" }
-    measure::numbers vtop_level [list $level]
-    if {$level <= 0.0 || $level >= $supply} { error "vtop level: $level V lies outside the supply" }
-    return $level
+proc stage::bias_from_log {log supply} {
+    set levels {}
+    foreach name {vtop vgp vgn} {
+        if {![regexp -line "^${name}_level\\s+(\\S+)\\s*\$" $log -> level]} { error "bias levels: no ${name}_level line in the log" }
+        measure::numbers ${name}_level [list $level]
+        if {$level <= 0.0 || $level >= $supply} { error "bias levels: $name at $level V lies outside the supply" }
+        dict set levels $name $level
+    }
+    return $levels
 }
 
 # Charge-holding nodes in tracking, at the level each holds in steady state: the
 # input and top-plate boost capacitors (on, the top plate's at vtop), the next stage's
 # capacitors (open), the power-up timers' capacitors (run out to vdda), and the
-# CMFB's sensing line and the shorted outputs at vcm.
-proc stage::initial_state {vin0 start top} {
+# CMFB's sensing line and the shorted outputs at vcm. The bias loop's gates, held
+# on tusra_refbias's capacitors, are only a starting guess (.nodeset): the loop
+# stays closed in the operating point.
+proc stage::initial_state {vin0 start levels} {
     variable vcm
     variable input_cm
     if {$start eq "unpowered"} { return "" }
@@ -205,13 +225,14 @@ proc stage::initial_state {vin0 start top} {
     set plus [volts [expr {$vcm + $input_cm + $vin0 / 2.0}]]
     set minus [volts [expr {$vcm + $input_cm - $vin0 / 2.0}]]
     set lines {}
-    set top [volts $top]
+    set top [volts [dict get $levels vtop]]
     foreach {node level} [list xbootinp.top $plus xbootinn.top $minus xboottop.top $top ginp $plus ginn $minus gtop $top] {
         lappend lines ".ic v(xstage.$node)=\{$level+vdig\}"
     }
     lappend lines ".ic v(loadp)=$vcm v(loadn)=$vcm v(outp)=$vcm v(outn)=$vcm"
     lappend lines ".ic v(xstage.xrefbias.tmra)=\{vdd\} v(xstage.xrefbias.tmrb)=\{vdd\}"
     lappend lines ".ic v(xstage.xota.cmfb)=$vcm"
+    lappend lines ".nodeset v(xstage.vgp)=[volts [dict get $levels vgp]] v(xstage.vgn)=[volts [dict get $levels vgn]]"
     return [join $lines \n]
 }
 
@@ -228,7 +249,7 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         $supplies \
         [clock_source $count] \
         [input_sources $vins] \
-        [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [vtop_level] : 0}]] \
+        [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [bias_levels] : {}}]] \
         ".option method=gear reltol=$::stage::reltol $::stage::solver" \
         ".control" \
         "set num_threads=1" \

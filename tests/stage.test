@@ -50,21 +50,21 @@ test power-2 {a missing supply fails} -body {
 } -returnCodes error -match glob -result {*1 of 5*}
 test start-1 {tracking starts with the boost capacitors charged above each input} -body {
     stage::input_offset 0.0
-    set lines [split [stage::initial_state 0.2 steady 0.54] \n]
-    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 5] [lindex $lines end]
+    set lines [split [stage::initial_state 0.2 steady {vtop 0.54 vgp 0.31 vgn 0.63}] \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 5] [lindex $lines end-1]
 } -result {{.ic v(xstage.xbootinp.top)={0.66+vdig}} {.ic v(xstage.xbootinn.top)={0.46+vdig}} {.ic v(xstage.xboottop.top)={0.54+vdig}} {.ic v(xstage.gtop)={0.54+vdig}} {.ic v(xstage.xota.cmfb)=0.56}}
 test start-6 {the power-up timers start run out, so the filters are in and the loops free} -body {
-    set lines [split [stage::initial_state 0.2 steady 0.54] \n]
+    set lines [split [stage::initial_state 0.2 steady {vtop 0.54 vgp 0.31 vgn 0.63}] \n]
     lsearch -inline $lines {*tmra*}
 } -result {.ic v(xstage.xrefbias.tmra)={vdd} v(xstage.xrefbias.tmrb)={vdd}}
 test start-2 {the input common mode moves both input boosts} -body {
     stage::input_offset -0.02
-    set lines [split [stage::initial_state 0.0 steady 0.54] \n]
+    set lines [split [stage::initial_state 0.0 steady {vtop 0.54 vgp 0.31 vgn 0.63}] \n]
     stage::input_offset 0.0
     lrange $lines 0 1
 } -result {{.ic v(xstage.xbootinp.top)={0.54+vdig}} {.ic v(xstage.xbootinn.top)={0.54+vdig}}}
 test start-3 {from a supply ramp no level is stated} -body {
-    stage::initial_state 0.3 unpowered 0
+    stage::initial_state 0.3 unpowered {}
 } -result {}
 test start-5 {a supply ramp starts the transient from 0 V everywhere} -body {
     set ::env(SIGNOFF_HEADER) [info script]
@@ -74,20 +74,30 @@ test start-5 {a supply ramp starts the transient from 0 V everywhere} -body {
     list [regexp -line {^tran .* uic$} $deck] [regexp {\.ic } $deck]
 } -result {1 0}
 test start-4 {an unknown start fails} -body {
-    stage::initial_state 0.0 warm 0.54
+    stage::initial_state 0.0 warm {vtop 0.54 vgp 0.31 vgn 0.63}
 } -returnCodes error -match glob -result {*unknown start*}
-test vtop-1 {the top-plate level is read from its log line} -body {
-    stage::vtop_from_log "op done\nvtop_level 0.627276\n" 1.08
-} -result 0.627276
-test vtop-2 {a log without the level fails} -body {
-    stage::vtop_from_log "op done\n" 1.08
-} -returnCodes error -match glob -result {*no vtop_level*}
-test vtop-3 {a garbled level fails} -body {
-    stage::vtop_from_log "vtop_level nan\n" 1.08
+test start-7 {the bias-loop gates are a nodeset, each at its own level, so the loops stay closed} -body {
+    set lines [split [stage::initial_state 0.2 steady {vtop 0.54 vgp 0.31 vgn 0.63}] \n]
+    list [lindex $lines end] [llength [lsearch -all $lines {.ic*vgp*}]]
+} -result {{.nodeset v(xstage.vgp)=0.31 v(xstage.vgn)=0.63} 0}
+test bias-1 {the three levels are read from their log lines} -body {
+    stage::bias_from_log "op done\nvtop_level 0.627276\nvgp_level 0.311835\nvgn_level 0.626616\n" 1.08
+} -result {vtop 0.627276 vgp 0.311835 vgn 0.626616}
+test bias-2 {the levels keep their names whatever the order of the lines} -body {
+    stage::bias_from_log "vgn_level 0.2\nvgp_level 0.7\nvtop_level 0.5\n" 1.08
+} -result {vtop 0.5 vgp 0.7 vgn 0.2}
+test bias-3 {a log without a level fails} -body {
+    stage::bias_from_log "op done\nvtop_level 0.627276\nvgp_level 0.31\n" 1.08
+} -returnCodes error -match glob -result {*no vgn_level*}
+test bias-4 {a garbled level fails} -body {
+    stage::bias_from_log "vtop_level 0.6\nvgp_level nan\nvgn_level 0.6\n" 1.08
 } -returnCodes error -match glob -result {*not a number*}
-test vtop-4 {a level outside the supply fails} -body {
-    stage::vtop_from_log "vtop_level 1.5\n" 1.08
+test bias-5 {a level outside the supply fails} -body {
+    stage::bias_from_log "vtop_level 1.5\nvgp_level 0.3\nvgn_level 0.6\n" 1.08
 } -returnCodes error -match glob -result {*outside the supply*}
+test bias-6 {a level at ground fails} -body {
+    stage::bias_from_log "vtop_level 0.6\nvgp_level 0.3\nvgn_level 0\n" 1.08
+} -returnCodes error -match glob -result {*vgn at 0 V*}
 test solver-1 {decks run on KLU unless the default solver is asked for} -body {
     set ::env(SIGNOFF_HEADER) [info script]
     set ::env(SIGNOFF_NETLIST) [info script]
