@@ -45,3 +45,14 @@ solvers:
 	rm -rf build/solvers
 	-TUSRA_SOLVERS=1 signoff sim $(CONFIG) transfer --corner tt --out build/solvers
 	grep solver_difference_mv build/solvers/spec/transfer/tt/command.log
+
+# Each block's shortest bench once at the crossings beyond the four corners (sweeps/crossings.toml),
+# outside CI; each run's figures are in build/crossings/BENCH/CORNER/spec/table.md
+CROSSINGS := ff_hot_low ss_cold_fast_passives ff_hot_slow_passives
+CROSSING_BENCHES := ota cmfb_step follower loopgain thresholds
+.PHONY: crossings
+crossings: layout
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$$bench/$$corner \
+	    > build/crossings_$${bench}_$$corner.log 2>&1 || { echo "failed: $$bench at $$corner"; status=1; }; \
+	done; done; exit $$status
