@@ -120,16 +120,33 @@ proc measure::reference_difference_pct {double quadruple} {
 }
 
 # static gain error from two inputs in each code, worst code, in %
-proc measure::gain_error_pct {vins residues} {
+# Worst gain error over groups of inputs, each group in one code; each slope is the
+# least-squares fit over its group (two inputs: the plain slope between them).
+proc measure::gain_error_pct {vins residues {group 2}} {
     variable gain
     pairs gain $vins $residues
-    if {[llength $vins] % 2} { error "gain: inputs must come in pairs" }
+    if {![string is integer -strict $group] || $group < 2} { error "gain: a group needs at least two inputs, not '$group'" }
+    if {[llength $vins] % $group} { error "gain: [llength $vins] inputs do not make groups of $group" }
     set worst 0.0
-    foreach {v1 v2} $vins {r1 r2} $residues {
-        if {$v1 == $v2} { error "gain: equal inputs $v1" }
-        if {[ideal_code $v1] != [ideal_code $v2]} { error "gain: $v1 and $v2 lie in different codes" }
-        set slope [expr {($r2 - $r1) / ($v2 - $v1)}]
-        set error [expr {abs($slope / $gain - 1.0)}]
+    for {set first 0} {$first < [llength $vins]} {incr first $group} {
+        set xs [lrange $vins $first [expr {$first + $group - 1}]]
+        set ys [lrange $residues $first [expr {$first + $group - 1}]]
+        set code [ideal_code [lindex $xs 0]]
+        set xmean 0.0
+        set ymean 0.0
+        foreach x $xs y $ys {
+            if {[ideal_code $x] != $code} { error "gain: [lindex $xs 0] and $x lie in different codes" }
+            set xmean [expr {$xmean + $x / $group}]
+            set ymean [expr {$ymean + $y / $group}]
+        }
+        set sxy 0.0
+        set sxx 0.0
+        foreach x $xs y $ys {
+            set sxy [expr {$sxy + ($x - $xmean) * ($y - $ymean)}]
+            set sxx [expr {$sxx + ($x - $xmean) ** 2}]
+        }
+        if {$sxx == 0.0} { error "gain: equal inputs [lindex $xs 0]" }
+        set error [expr {abs($sxy / $sxx / $gain - 1.0)}]
         if {$error > $worst} { set worst $error }
     }
     return [expr {100.0 * $worst}]

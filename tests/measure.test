@@ -96,6 +96,35 @@ test gain-5 {two inputs in different codes fail} -body {
     measure::gain_error_pct {0.04 0.06} {0.16 -0.16}
 } -returnCodes error -match glob -result {*different codes*}
 
+test gain-6 {five inputs on a line of slope 3.98 are 0.5 % low, offset or not} -body {
+    set vins {0.06 0.08 0.1 0.12 0.14}
+    set residues {}
+    foreach v $vins { lappend residues [expr {3.98 * ($v - 0.1) + 0.003}] }
+    format %.4f [measure::gain_error_pct $vins $residues 5]
+} -result 0.5000
+test gain-7 {least squares: 2 mV on the end residue moves the slope by 0.002 x 0.04 / 0.004 = 0.02, or 0.5 %} -body {
+    set vins {-0.04 -0.02 0.0 0.02 0.04}
+    set residues {-0.16 -0.08 0.0 0.08 0.162}
+    format %.3f [measure::gain_error_pct $vins $residues 5]
+} -result 0.500
+test gain-8 {worst group of five in either order} -body {
+    set low {0.06 0.08 0.1 0.12 0.14}
+    set centre {-0.04 -0.02 0.0 0.02 0.04}
+    set good {-0.16 -0.08 0.0 0.08 0.16}
+    set halved {-0.08 -0.04 0.0 0.04 0.08}
+    list [format %.1f [measure::gain_error_pct [concat $centre $low] [concat $good $halved] 5]] \
+         [format %.1f [measure::gain_error_pct [concat $low $centre] [concat $halved $good] 5]]
+} -result {50.0 50.0}
+test gain-9 {a group across two codes fails} -body {
+    measure::gain_error_pct {0.02 0.04 0.06 0.08 0.1} {0.08 0.16 -0.16 -0.08 0.0} 5
+} -returnCodes error -match glob -result {*different codes*}
+test gain-10 {inputs that do not fill the groups fail} -body {
+    measure::gain_error_pct {-0.04 -0.02 0.0 0.02} {-0.16 -0.08 0.0 0.08} 5
+} -returnCodes error -match glob -result {*groups of 5*}
+test gain-11 {a garbled residue fails} -body {
+    measure::gain_error_pct {-0.04 -0.02 0.0 0.02 0.04} {-0.16 -0.08 nan 0.08 0.16} 5
+} -returnCodes error -match glob -result {*not a number*}
+
 # spectrum and rejection
 proc tone {count bin amplitude {offset 0.0}} {
     set samples {}
