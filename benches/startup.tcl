@@ -19,7 +19,9 @@ set vins [lrepeat [expr {$after + 1}] 0.3]
 # The bias sink ramps with them: a current fed back into the pin cancels the fixture's
 # 20 uA at zero, because a full sink on an unpowered chip drives ibias 20 V below ground.
 set supplies "Vdda vdda 0 pwl(0 0 1u {vdd})\nVddd vddd 0 pwl(0 0 1u {vdig})\nIbiasramp 0 ibias pwl(0 20u 1u 0)"
-set log [spice::run startup [stage::conversion_deck "startup, 1 us supply ramp, code 6" $vins 1 $supplies unpowered]]
+# At tt and ss_hot the step collapsed at reltol 1e-3 on vcm near 1.8 us, as the bias
+# loops' clamps let go, in runs of commits 82cc78c and c5bcac2; such a run goes again at 1e-4.
+set log [spice::run_tight_on_failure startup [stage::conversion_deck "startup, 1 us supply ramp, code 6" $vins 1 $supplies unpowered]]
 
 set residues {}
 foreach row [lrange [spice::conversions $log] 1 end] { lappend residues [lindex $row 1] }
