@@ -2,8 +2,11 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 
-set steps 6
-set window 0.064
+# +-256 mV in nine steps of the bisection, 1 mV at the end. The ladder slip of the
+# planted fault moves two thresholds by about 120 mV, and a search of +-64 mV ended
+# at its edge in all ten samples, the same figure in each.
+set steps 9
+set window 0.256
 set vcm 0.56
 set half_supply [expr {$::env(SIGNOFF_VDIG) / 2.0}]
 
@@ -47,4 +50,5 @@ foreach k {0 1 2 3 4 5} {
     lappend measured [lindex [measure::fields $log threshold $k 1] 0]
 }
 puts "thresholds found: $measured"
+measure::thresholds_inside $measured $window $steps
 puts [format "error_mv = %.3f" [measure::threshold_error_mv $measured]]

@@ -85,6 +85,8 @@ Settling references that disagree
 
 The settling bench now converts its inputs once more with the clock held low for 50 ns and for 100 ns instead of 25, that is with two and four times the charge-transfer time, and fails when the two references differ by more than 0.005 % FS. On the circuits of commit 5609660 they differ by 0.019 % FS at tt (+0.384682 against +0.384811 V, and -0.384787 against -0.384936 V) and by 0.015 % FS at ff_hot. Both magnitudes grow from the shorter to the longer reference, and the 20 MS/s conversions are larger than either, so the stage moves slowly during a long charge transfer. The bench therefore reports no figure, and the settling rows stay open until that drift is found.
 
+With the drawn cells and the operating point at ss_cold (``make sweep``'s settling bench, run alone at each corner on commit c5bcac2) the references differ by 0.043 % FS at tt, 0.264 at ss_cold, 0.126 at ss_hot and 0.062 at ff_hot, and now the magnitude falls as the charge transfer gets longer. At ss_cold the +0.39 V residue reads 0.382685, 0.382083 and 0.380895 V after 25, 50 and 100 ns of charge transfer, and the -0.39 V residue -0.384527, -0.382910 and -0.380796 V: the loss grows about linearly with the time spent in charge transfer, some 0.02 to 0.04 mV a nanosecond, and for both signs. At tt the same steps are 0.386816, 0.386800 and 0.386569 V, and -0.386640, -0.386436 and -0.386094 V. A leak across the off switches would be largest at ff_hot, where the drift is smallest, so the likelier cause is a slow recovery of the reference plates after phi2 connects them: in codes 0 and 6 one follower takes all six plates of a side, and a drift of its output toward the middle lowers the residue's magnitude for either sign. That has not been traced yet, and the settling rows stay open.
+
 The P follower's inner loop
 ---------------------------
 
@@ -110,7 +112,7 @@ Feedback factor of the drawn cells
 
 With the OTA and the followers extracted, the loop-gain bench at tt gives a feedback factor of 0.387 against 0.208 conventional, a ratio of 1.86 against the limit of 1.8, where the schematic gave 0.499 and 2.35 (``make sim BENCH=loopgain``, on the tree of commit 886c82f, and on the schematic in a copy of it). A0 x beta fell from 131 to 99. The drawn cells add about 110 fF to each virtual ground. Where it sits has not been traced yet. The first suspect is the followers' battery capacitors, whose bottom plates (Metal5) sit on vx with their parasitic to the substrate, which the schematic's capacitor model leaves out; turning them over moves that parasitic to the gate and lowers the followers' gain instead.
 
-The planted circuit fault moved with the layout. It used to tie the P follower's battery capacitor to vssa in the follower's schematic, but the stage's benches now simulate the followers from their layout, so the patched schematic no longer reaches them. A fault in the multiplexer (its fixed P units on vtop) took the loop-gain bench's operating point into a transient start, which is no catch. The planted fault is now a slipped decimal point in the ladder (16 um for 1.6 um in one resistor of the string), which puts the outer thresholds 63 mV off at tt (``make sim BENCH=thresholds`` on a patched copy).
+The planted circuit fault moved with the layout. It used to tie the P follower's battery capacitor to vssa in the follower's schematic, but the stage's benches now simulate the followers from their layout, so the patched schematic no longer reaches them. A fault in the multiplexer (its fixed P units on vtop) took the loop-gain bench's operating point into a transient start, which is no catch. The planted fault is now a slipped decimal point in the ladder (16 um for 1.6 um in one resistor of the string), which put the outer thresholds 63 mV off at tt (``make sim BENCH=thresholds`` on a patched copy). That figure was the edge of the bench's search, +-64 mV around each threshold: on the patched copy all ten samples ended there and gave the same figure, which signoff rightly refused as a run where mismatch shows nothing (``signoff run signoff/tusra.toml --only faults`` on commit 0d4d9ac). The search now spans +-256 mV in nine steps and fails when a threshold ends at its edge; the patched copy then reads 118.5 mV at tt without mismatch (-0.3475, -0.2685, -0.0395, 0.0395, 0.2685 and 0.3475 V), and the unpatched stage 8.5 mV.
 
 Time step collapse at a loose tolerance
 ---------------------------------------

@@ -311,6 +311,22 @@ proc measure::threshold_error_mv {measured} {
     return [expr {1000.0 * $worst}]
 }
 
+# A bisection that never turned back ends one final step inside its window's edge:
+# such a threshold lies beyond the window and was not measured.
+proc measure::thresholds_inside {measured window steps} {
+    variable thresholds
+    numbers thresholds $measured 6
+    if {[llength $measured] != 6} { error "thresholds: expected six, got [llength $measured]" }
+    set edge [expr {$window * (1.0 - 1.5 / 2 ** $steps)}]
+    foreach value $measured ideal $thresholds k {0 1 2 3 4 5} {
+        if {abs($value - $ideal) > $edge} {
+            error [format "comparator %d: threshold %.4f V at the edge of the search, %.0f mV either side of %.2f V" \
+                $k $value [expr {1000.0 * $window}] $ideal]
+        }
+    }
+    return $measured
+}
+
 # "name = value" lines of an ngspice log
 proc measure::read_values {text} {
     set values [dict create]

@@ -236,6 +236,21 @@ test warmup-4 {a single, missing or garbled residue fails} -body {
 test thresholds-1 {worst threshold error in mV, either sign} -body {
     list [measure::threshold_error_mv {-0.25 -0.15 -0.05 0.05 0.15 0.262}] [measure::threshold_error_mv {-0.262 -0.15 -0.05 0.05 0.15 0.25}]
 } -match glob -result {12.0* 12.0*}
+test thresholds-4 {thresholds well inside a 128 mV search pass} -body {
+    measure::thresholds_inside {-0.313 -0.15 -0.05 0.05 0.15 0.25} 0.128 8
+} -result {-0.313 -0.15 -0.05 0.05 0.15 0.25}
+test thresholds-5 {a bisection stuck at the upper edge fails} -body {
+    measure::thresholds_inside {-0.25 -0.15 -0.05 0.05 0.15 0.3775} 0.128 8
+} -returnCodes error -match glob -result {comparator 5: *edge*}
+test thresholds-6 {a bisection stuck at the lower edge fails, on any comparator} -body {
+    measure::thresholds_inside {-0.25 -0.15 -0.1775 0.05 0.15 0.25} 0.128 8
+} -returnCodes error -match glob -result {comparator 2: *edge*}
+test thresholds-7 {the edge follows the window and the step count: 63 mV off is the edge of a 64 mV, six-step search} -body {
+    measure::thresholds_inside {-0.313 -0.15 -0.05 0.05 0.15 0.25} 0.064 6
+} -returnCodes error -match glob -result {comparator 0: *}
+test thresholds-8 {a garbled threshold fails} -body {
+    measure::thresholds_inside {-0.25 -0.15 nan 0.05 0.15 0.25} 0.128 8
+} -returnCodes error -match glob -result {*not a number*}
 test thresholds-2 {five thresholds fail} -body {
     measure::threshold_error_mv {-0.25 -0.15 -0.05 0.05 0.15}
 } -returnCodes error -match glob -result {*at least 6*}
