@@ -83,3 +83,43 @@ Each bench's cost in the full sign-off run of commit f5f2cf6 (``.ci/run`` on a c
      - 1.6 min
 
 That is about 240 CPU-minutes, and the whole run took 2261 s (38 minutes) on 8 cores. The run before the power-up sequence (commit f119f36) took 1930 s, with start-up at 24 cycles and reltol 1e-4 costing 49 CPU-minutes. The supply-rejection bench adds ten samples of 65 conversions at reltol 1e-4 (32 to 35 minutes each with eight samples running at a time, in ``make psrr`` on commit f5f2cf6), about 5.7 CPU-hours, so it runs outside CI as ``make psrr``.
+
+With the drawn cells extracted, the whole sign-off no longer fits in CI. The CI run of commit 82cc78c, with every bench at every corner, had not ended when CI's two hours ran out. Settling, static gain, start-up, their input common-mode variants and supply rejection now run in ``make sweep`` only (sweeps/tusra.toml). The CI run of commit ef6f285 (``.ci/run`` on a clean clone) took 104 minutes from 17:02 to 18:46, on a machine that was also running up to seven other simulations of ``make sweep`` and ``make crossings``, so its times are upper bounds. The three cells' runs took under a minute each. The stage's benches, read from the first and last file of each run's folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes in all
+     - Longest run
+   * - transfer
+     - 4 corners
+     - 227, with ss_cold and ff_hot stopped at their 60-minute time-out
+     - 59
+   * - thresholds (nine-step search)
+     - 4 corners x 10 samples
+     - 90
+     - 6.4
+   * - stability
+     - 4 corners
+     - 83, with ss_cold stopped at its 30-minute time-out
+     - 23
+   * - follower
+     - 4 corners
+     - 93
+     - 25
+   * - loopgain
+     - 4 corners
+     - 38 where its files show it; at tt and ss_cold it ran into its 30-minute time-out
+     - 30
+   * - cmfb_step, noise
+     - 4 corners each
+     - 29
+     - 6
+   * - the planted ladder fault: thresholds on a patched copy
+     - 4 corners x 10 samples
+     - 71
+     - 2.3
+
+The transfer bench's time-out is now 100 minutes and the loop-gain bench's 60. In separate ``signoff sim`` runs beside other runs, a stage transient of ``make sweep`` took 17 minutes (settling), 54 to 66 (gain, 46 conversions of 100 ns at reltol 1e-4) and 25 to 67 (start-up, the longest where it ran again at 1e-4), each with the extraction of the three cells, and transfer at ss_cold took 44.

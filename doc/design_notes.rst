@@ -85,7 +85,7 @@ Settling references that disagree
 
 The settling bench now converts its inputs once more with the clock held low for 50 ns and for 100 ns instead of 25, that is with two and four times the charge-transfer time, and fails when the two references differ by more than 0.005 % FS. On the circuits of commit 5609660 they differ by 0.019 % FS at tt (+0.384682 against +0.384811 V, and -0.384787 against -0.384936 V) and by 0.015 % FS at ff_hot. Both magnitudes grow from the shorter to the longer reference, and the 20 MS/s conversions are larger than either, so the stage moves slowly during a long charge transfer. The bench therefore reports no figure, and the settling rows stay open until that drift is found.
 
-With the drawn cells and the operating point at ss_cold (``make sweep``'s settling bench, run alone at each corner on commit c5bcac2) the references differ by 0.043 % FS at tt, 0.264 at ss_cold, 0.126 at ss_hot and 0.062 at ff_hot, and now the magnitude falls as the charge transfer gets longer. At ss_cold the +0.39 V residue reads 0.382685, 0.382083 and 0.380895 V after 25, 50 and 100 ns of charge transfer, and the -0.39 V residue -0.384527, -0.382910 and -0.380796 V: the loss grows about linearly with the time spent in charge transfer, some 0.02 to 0.04 mV a nanosecond, and for both signs. At tt the same steps are 0.386816, 0.386800 and 0.386569 V, and -0.386640, -0.386436 and -0.386094 V. A leak across the off switches would be largest at ff_hot, where the drift is smallest, so the likelier cause is a slow recovery of the reference plates after phi2 connects them: in codes 0 and 6 one follower takes all six plates of a side, and a drift of its output toward the middle lowers the residue's magnitude for either sign. That has not been traced yet, and the settling rows stay open.
+With the drawn cells and the operating point at ss_cold (``make sweep``'s settling bench, one ``signoff sim`` run for each corner on commit c5bcac2) the references differ by 0.043 % FS at tt, 0.264 at ss_cold, 0.126 at ss_hot and 0.062 at ff_hot, and now the magnitude falls as the charge transfer gets longer. At ss_cold the +0.39 V residue reads 0.382685, 0.382083 and 0.380895 V after 25, 50 and 100 ns of charge transfer, and the -0.39 V residue -0.384527, -0.382910 and -0.380796 V: the loss grows about linearly with the time spent in charge transfer, some 0.02 to 0.04 mV a nanosecond, and for both signs. At tt the same steps are 0.386816, 0.386800 and 0.386569 V, and -0.386640, -0.386436 and -0.386094 V. A leak across the off switches would be largest at ff_hot, where the drift is smallest, so the likelier cause is a slow recovery of the reference plates after phi2 connects them: in codes 0 and 6 one follower takes all six plates of a side, and a drift of its output toward the middle lowers the residue's magnitude for either sign. That has not been traced yet, and the settling rows stay open.
 
 The P follower's inner loop
 ---------------------------
@@ -113,6 +113,53 @@ Feedback factor of the drawn cells
 With the OTA and the followers extracted, the loop-gain bench at tt gives a feedback factor of 0.387 against 0.208 conventional, a ratio of 1.86 against the limit of 1.8, where the schematic gave 0.499 and 2.35 (``make sim BENCH=loopgain``, on the tree of commit 886c82f, and on the schematic in a copy of it). A0 x beta fell from 131 to 99. The drawn cells add about 110 fF to each virtual ground. Where it sits has not been traced yet. The first suspect is the followers' battery capacitors, whose bottom plates (Metal5) sit on vx with their parasitic to the substrate, which the schematic's capacitor model leaves out; turning them over moves that parasitic to the gate and lowers the followers' gain instead.
 
 The planted circuit fault moved with the layout. It used to tie the P follower's battery capacitor to vssa in the follower's schematic, but the stage's benches now simulate the followers from their layout, so the patched schematic no longer reaches them. A fault in the multiplexer (its fixed P units on vtop) took the loop-gain bench's operating point into a transient start, which is no catch. The planted fault is now a slipped decimal point in the ladder (16 um for 1.6 um in one resistor of the string), which put the outer thresholds 63 mV off at tt (``make sim BENCH=thresholds`` on a patched copy). That figure was the edge of the bench's search, +-64 mV around each threshold: on the patched copy all ten samples ended there and gave the same figure, which signoff rightly refused as a run where mismatch shows nothing (``signoff run signoff/tusra.toml --only faults`` on commit 0d4d9ac). The search now spans +-256 mV in nine steps and fails when a threshold ends at its edge; the patched copy then reads 118.5 mV at tt without mismatch (-0.3475, -0.2685, -0.0395, 0.0395, 0.2685 and 0.3475 V), and the unpatched stage 8.5 mV.
+
+Static gain over five inputs
+----------------------------
+
+The gain bench now fits a least-squares slope to five inputs over +-40 mV of each code centre, 160 mV of residue, after its warm-up. In one ``signoff sim`` run of ``make sweep``'s gain bench for each corner, on commit 0d4d9ac (tt on its parent 10cc957, whose gain bench is the same), it reads 1.369 % at tt, 1.354 at ss_cold, 1.968 at ss_hot and 1.023 at ff_hot, where two inputs 20 mV apart gave 1.66, 2.81 and 1.22 % at tt, ss_hot and ff_hot on commit 82cc78c. Against 1/(A0 x beta) from the loop-gain bench at 100 kHz: A0 x beta is 99 at tt (CI run of commit 82cc78c), 74.3 at ss_hot and 67.4 at ff_hot (``signoff sim`` of loopgain on commit 0d4d9ac), so 1/(A0 x beta) is 1.01, 1.35 and 1.48 %. The bench's figure lies 36 % above it at tt and 46 % above at ss_hot, but 31 % below it at ff_hot. At ss_cold the held-phase fixture of the loop-gain bench finds no operating point, so there is nothing to compare.
+
+Part of the excess at tt and ss_hot may come from the OTA's gain falling away from the centre of the output range: the loop-gain bench takes A0 there, while the fit spans +-80 mV a side around it, and the OTA bench at tt gives 48.5 dB at vcm against 35.9 and 33.6 dB at vcm +- 0.2 V a side (``signoff sim`` of ota on commit 0d4d9ac). That would not explain ff_hot, where the static gain is better than the loop gain predicts. The differences are larger than 20 % at all three corners and are not explained yet; the gain row stays open (signoff/pending).
+
+Output common mode in the stage
+-------------------------------
+
+In the transfer bench the output common mode at phi2e ends 26.7 mV below vcm at ss_cold (0.5333 V, transfer on commit c5bcac2), and in the gain bench of the sweep 17 mV below at ss_cold and 23.5 mV above at ff_hot (commit 0d4d9ac). The OTA alone with the stage's load sits 6.2 mV below vcm at ss_cold and 1.5 mV above at ff_hot (cmfb_step, CI run of commit ef6f285), so most of the error comes from the stage around it. vx's common mode follows: charge conservation on the top plates, with the followers' shifts referred to vx, gives vx_cm - vtop = out_cm - vcm, and at ss_cold vx sits 22.6 mV below vtop (0.6038 against 0.6264 V) while the output sits 26.7 mV below vcm. The cause of the stage's larger offset has not been traced; the row cm_first_conversion stays open.
+
+Crossings
+---------
+
+The specification asks for each block's shortest bench once, outside CI, at the crossings its ranges allow. ss_cold is the slow and cold one and is among the four corners. ``make crossings`` (sweeps/crossings.toml) adds fast devices hot at the low supply (ff_hot_low: ff, 85 C, 1.08 V, fast passives), slow devices cold with fast passives (ss_cold_fast_passives) and fast devices hot with slow passives (ff_hot_slow_passives, 1.32 V), and runs the benches ota, cmfb_step, follower, loopgain and thresholds (without mismatch) at each. It ran on commit f0e8158 beside the other runs of that afternoon:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ff_hot_low
+     - ss_cold_fast_passives
+     - ff_hot_slow_passives
+   * - ota: A0 at vcm / at vcm +0.2 / -0.2 V a side (dB)
+     - 44.6 / 34.3 / 28.0
+     - 50.1 / 40.4 / 42.8
+     - 46.1 / 32.0 / 26.7
+   * - cmfb_step: error after a 50 mV step (mV, limit 5); offset from vcm (mV)
+     - 0.23; -2.0
+     - 0.90; -13.0
+     - 0.19; +7.7
+   * - follower: P and N gain (limit 0.9); P and N rejection (dB, limit 50)
+     - 0.922, 0.868; 40.1, 44.0
+     - not finished within 30 minutes
+     - 0.936, 0.876; 44.4, 47.0
+   * - loopgain: beta ratio (limit 1.8 at tt); A0 x beta
+     - 1.754; 59.6
+     - not finished within 30 minutes
+     - 1.883; 77.9
+   * - thresholds, no mismatch, with the search of +-64 mV then in use (mV, limit 50)
+     - 7
+     - 7
+     - 7
+
+What misses there misses at the four corners too, by a little more: the N follower's gain and both followers' rejection (signoff/pending), and the feedback factor ratio, which the specification sets at tt only, falls to 1.75 at ff_hot_low as it does to 1.76 at ff_hot. At ss_cold_fast_passives the follower and loop-gain benches did not end within their 30 minutes, which at ss_cold points to the same search for an operating point as the held-phase fixture's (no operating point at ss_cold); this crossing is listed in signoff/pending. The OTA's gain at the ends of the output range is lowest at the fast crossings (26.7 to 28.0 dB a side at -0.2 V), which bears on the gain error.
 
 Time step collapse at a loose tolerance
 ---------------------------------------

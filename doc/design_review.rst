@@ -96,17 +96,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A clock cycle cost 39 to 55 CPU-s and psrr could not run in CI.
      - high
      - KLU once the operating point converges, reltol 1e-3 and 1 ns steps where the figure allows it, gain on 100 ns cycles. A cycle costs 10 to 15 CPU-s at reltol 1e-3 and 27 to 31 CPU-s at 1e-4 at tt; the comparator and clock generator were not made leaner.
-     - doc/cpu_budget.rst from the full sign-off run; psrr stays outside CI (signoff/pending).
+     - doc/cpu_budget.rst. With the drawn cells extracted and the warm-ups of G1 the whole sign-off no longer fits in CI: settling, gain, start-up, their input common-mode variants and psrr run at every corner in ``make sweep`` (sweeps/tusra.toml), outside CI, and their rows stay in signoff/pending with that run's figures.
    * - G6
      - The settling reference (a 525 ns charge transfer) moved by about 0.8 mV over its long phase, so it was not the stage's own settled value.
      - medium
      - References at two and four times the charge-transfer time, which must agree within 0.005 % FS, or the bench fails.
-     - ``settling`` prints ``reference_difference_pct``; it fails at tt (0.019 % FS) and ff_hot (0.015) on the circuits of commit 5609660, and the cause is open.
+     - ``settling`` prints ``reference_difference_pct``; it fails at tt (0.019 % FS) and ff_hot (0.015) on the circuits of commit 5609660, and at every corner with the drawn cells (0.043 to 0.264 % FS, commit c5bcac2), where the residue's magnitude falls about linearly with the charge-transfer time. The cause is open (design notes).
    * - G7
      - The gain bench's slopes came from two inputs 20 mV apart.
      - medium
-     - Not built yet: the bench still takes two inputs per code, now after the warm-up.
-     - ``gain`` at every corner; signoff/pending.
+     - A least-squares slope over five inputs spanning +-40 mV around each code centre, after the warm-up (``measure::gain_error_pct`` with groups of five, tests gain-6 to gain-11).
+     - ``gain`` at every corner in ``make sweep``; the comparison with 1/(A0 x beta) is in the design notes (feedback factor of the drawn cells).
    * - G8
      - The P follower's vdda rejection rested on a tuned resistor.
      - medium

@@ -19,27 +19,40 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. The figures below come from one full sign-off run, `.ci/run` on a clean clone of commit 82cc78c on 2026-12-21 (its stage run had not finished when this was written, so its verdict is not recorded here; the figures are from the benches that had finished). Supply rejection was not rerun on these circuits; its last figures (`make psrr` on commit f5f2cf6, schematic, before the error amplifier and the drawn cells) are kept in signoff/pending. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
+The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
+
+Each figure names its run:
+
+- [a] `.ci/run` on a clean clone of commit ef6f285 (2026-12-21), on a machine shared with the runs [b] and [e]; its stage run ended SIGNOFF FAIL, because the transfer bench at ss_cold and ff_hot and the loop-gain bench at tt did not end within their time-outs of 60 and 30 minutes. Those time-outs are now 100 and 60 minutes; no full run has been made since.
+- [b] `signoff sim sweeps/tusra.toml BENCH --corner C`, one run for each bench and corner of `make sweep`, on commits c5bcac2 (settling) and 0d4d9ac (gain, start-up, loop gain; gain at tt on its parent 10cc957, whose gain bench is the same).
+- [c] `signoff sim signoff/tusra.toml transfer --corner ss_cold` on commit c5bcac2.
+- [d] `.ci/run` on a clean clone of commit 82cc78c.
+- [e] `make crossings` on commit f0e8158 (design notes, crossings).
+- [f] `make psrr` on the schematic circuits of commit f5f2cf6.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residue error at the code centres | <= 20 mV | 3.8 | | | |
-| Largest residue over 95 % of the range | <= 400 mV | 320 | no operating point | 317 | 319 |
-| Feedback factor ratio (0.387 against 0.208) | >= 1.8 | 1.86 | | | |
-| Settling error | <= 0.05 % FS | references 0.041 % FS apart | no operating point | 0.127 apart | 0.062 apart |
-| Static gain error | <= 0.5 % | 1.66 | no operating point | 2.81 | 1.22 |
-| Input noise at 85 C, estimate | <= 170 uVrms | 157 | 153 | 153 | 161 |
-| Threshold error, 10 samples | <= 50 mV | 29 | 43 | 27 | 37 |
-| Power | <= 6 mW | 2.45 | | | |
-| Phase margin, worst loop | >= 45 deg | 59.9 | see table note | 63.1 | 59.2 |
-| Common-mode loop gain (project row) | >= 20 dB | 50.8 | see table note | 46.8 | 47.0 |
-| Output common mode at the first counted conversion (project row) | <= 10 mV | 5.3 | no operating point | 4.3 | 23.6 |
-| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | time step too small | 35 | time step too small | 41 |
+| Residue error at the code centres | <= 20 mV | 3.8 [a] | | | |
+| Largest residue over 95 % of the range | <= 400 mV | 320 [a] | 319 [c] | 317 [a] | 319 [d] |
+| Feedback factor ratio | >= 1.8 | 1.86 (0.387 against 0.208) [d] | | | |
+| Settling error | <= 0.05 % FS | references 0.043 % FS apart [b] | 0.264 apart [b] | 0.126 apart [b] | 0.062 apart [b] |
+| Static gain error, least squares over five inputs a code | <= 0.5 % | 1.37 [b] | 1.35 [b] | 1.97 [b] | 1.02 [b] |
+| Input noise at 85 C, estimate | <= 170 uVrms | 157 [a] | 153 [a] | 153 [a] | 161 [a] |
+| Supply rejection, ten samples | >= 46 dB | 41.8 to 50.4 [f] | | | |
+| Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 35.5 [a] |
+| Power | <= 6 mW | 2.45 [a] | | | |
+| Phase margin, worst loop | >= 45 deg | 59.9 [a] | no operating point of the held-phase fixture [a] | 63.1 [a] | 59.2 [a] |
+| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | TT_STARTUP | 35 [b] | 43 [b] | 41 [b] |
+| Common-mode loop gain (project row) | >= 20 dB | 50.8 [a] | as phase margin | 46.8 [a] | 47.0 [a] |
+| Common-mode step error (project row) | <= 5 mV | 0.25 [a] | 0.75 [a] | 0.10 [a] | 0.21 [a] |
+| Output common mode at the first counted conversion (project row) | <= 10 mV | 5.3 [a] | 16.9 [c] | 4.3 [a] | 23.6 [d] |
+| Follower gain P / N (project rows) | >= 0.9 | 0.933 / 0.893 [a] | 0.931 / 0.911 [a] | 0.926 / 0.891 [a] | 0.928 / 0.868 [a] |
+| Follower rejection P / N (project rows) | >= 50 dB | 42.3 / 43.9 [a] | 38.8 / 38.4 [a] | 37.8 / 38.5 [a] | 45.9 / 46.0 [a] |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
-The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, and each cell's own loop has at least 45 deg of margin at every corner, extracted.
+The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in run [a]: DRC clean, LVS matched, each cell's own loop with at least 45 deg of margin at every corner, extracted, and the planted layout fault (the OTA's input pair drawn out of its common-centroid order) caught by LVS. The stage's planted fault, a slipped decimal point in the ladder, is caught by the threshold row in the same run.
 
-With the drawn cells the stage is not yet where its schematic was. At ss_cold the whole stage finds no operating point again, which voids every stage transient there. Extraction lowers the feedback factor from 0.50 to 0.39 at tt and the followers' gain by about 3 %, the settling bench's two references disagree at every corner, and start-up stops on a time step at tt and ss_hot. Noise now meets its limit at every corner (153 to 161 uVrms at 85 C), and the common-mode loop has 47 to 51 dB where it had -3 dB. The design notes give the cause of each miss where it is known. That run was made on commit 82cc78c; the pending list was then brought up to date with the failures seen in it, and no full run was made on the commit that did so.
+The stage now finds its operating point at ss_cold: its decks start the followers' bias loop from its level on the replicas alone (design notes, no operating point at ss_cold). The held-phase fixture of the stability and loop-gain benches still does not find one there. Settling, static gain and supply rejection miss their limits, the output common mode sits up to 27 mV off vcm in the stage at ss_cold and ff_hot, and the drawn followers lose about 3 % of gain against the schematic; the design notes give what is known of each cause.
 
 ## Use
 
