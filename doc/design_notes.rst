@@ -117,7 +117,7 @@ The planted circuit fault moved with the layout. It used to tie the P follower's
 Static gain over five inputs
 ----------------------------
 
-The gain bench now fits a least-squares slope to five inputs over +-40 mV of each code centre, 160 mV of residue, after its warm-up. In one ``signoff sim`` run of ``make sweep``'s gain bench for each corner, on commit 0d4d9ac (tt on its parent 10cc957, whose gain bench is the same), it reads 1.369 % at tt, 1.354 at ss_cold, 1.968 at ss_hot and 1.023 at ff_hot, where two inputs 20 mV apart gave 1.66, 2.81 and 1.22 % at tt, ss_hot and ff_hot on commit 82cc78c. Against 1/(A0 x beta) from the loop-gain bench at 100 kHz: A0 x beta is 99 at tt (CI run of commit 82cc78c), 74.3 at ss_hot and 67.4 at ff_hot (``signoff sim`` of loopgain on commit 0d4d9ac), so 1/(A0 x beta) is 1.01, 1.35 and 1.48 %. The bench's figure lies 36 % above it at tt and 46 % above at ss_hot, but 31 % below it at ff_hot. At ss_cold the held-phase fixture of the loop-gain bench finds no operating point, so there is nothing to compare.
+The gain bench now fits a least-squares slope to five inputs over +-40 mV of each code centre, 160 mV of residue, after its warm-up. In one ``signoff sim`` run of ``make sweep``'s gain bench for each corner, on commit 0d4d9ac (tt on its parent 10cc957, whose gain bench is the same), it reads 1.369 % at tt, 1.354 at ss_cold, 1.968 at ss_hot and 1.023 at ff_hot, where two inputs 20 mV apart gave 1.66, 2.81 and 1.22 % at tt, ss_hot and ff_hot on commit 82cc78c. Against 1/(A0 x beta) from the loop-gain bench at 100 kHz: A0 x beta is 99.4 at tt (``signoff sim`` of loopgain on commit ef6f285), 74.3 at ss_hot and 67.4 at ff_hot (the same on commit 0d4d9ac), so 1/(A0 x beta) is 1.01, 1.35 and 1.48 %. The bench's figure lies 36 % above it at tt and 46 % above at ss_hot, but 31 % below it at ff_hot. At ss_cold the held-phase fixture of the loop-gain bench finds no operating point, so there is nothing to compare.
 
 Part of the excess at tt and ss_hot may come from the OTA's gain falling away from the centre of the output range: the loop-gain bench takes A0 there, while the fit spans +-80 mV a side around it, and the OTA bench at tt gives 48.5 dB at vcm against 35.9 and 33.6 dB at vcm +- 0.2 V a side (``signoff sim`` of ota on commit 0d4d9ac). That would not explain ff_hot, where the static gain is better than the loop gain predicts. The differences are larger than 20 % at all three corners and are not explained yet; the gain row stays open (signoff/pending).
 

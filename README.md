@@ -24,17 +24,18 @@ The OTA and both followers are drawn, and every bench of the stage simulates the
 Each figure names its run:
 
 - [a] `.ci/run` on a clean clone of commit ef6f285 (2026-12-21), on a machine shared with the runs [b] and [e]; its stage run ended SIGNOFF FAIL, because the transfer bench at ss_cold and ff_hot and the loop-gain bench at tt did not end within their time-outs of 60 and 30 minutes. Those time-outs are now 100 and 60 minutes; no full run has been made since.
-- [b] `signoff sim sweeps/tusra.toml BENCH --corner C`, one run for each bench and corner of `make sweep`, on commits c5bcac2 (settling) and 0d4d9ac (gain, start-up, loop gain; gain at tt on its parent 10cc957, whose gain bench is the same).
+- [b] `signoff sim sweeps/tusra.toml BENCH --corner C`, one run for each bench and corner of `make sweep`, on commits c5bcac2 (settling) and 0d4d9ac (gain, start-up, loop gain; gain at tt on its parent 10cc957, whose gain bench is the same; start-up at tt and ss_hot after their step collapsed at reltol 1e-3 and they ran again at 1e-4).
 - [c] `signoff sim signoff/tusra.toml transfer --corner ss_cold` on commit c5bcac2.
 - [d] `.ci/run` on a clean clone of commit 82cc78c.
 - [e] `make crossings` on commit f0e8158 (design notes, crossings).
 - [f] `make psrr` on the schematic circuits of commit f5f2cf6.
+- [g] `signoff sim signoff/tusra.toml loopgain --corner tt` on commit ef6f285, 22.8 minutes beside other runs.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
 | Residue error at the code centres | <= 20 mV | 3.8 [a] | | | |
 | Largest residue over 95 % of the range | <= 400 mV | 320 [a] | 319 [c] | 317 [a] | 319 [d] |
-| Feedback factor ratio | >= 1.8 | 1.86 (0.387 against 0.208) [d] | | | |
+| Feedback factor ratio | >= 1.8 | 1.86 (0.387 against 0.208) [g] | | | |
 | Settling error | <= 0.05 % FS | references 0.043 % FS apart [b] | 0.264 apart [b] | 0.126 apart [b] | 0.062 apart [b] |
 | Static gain error, least squares over five inputs a code | <= 0.5 % | 1.37 [b] | 1.35 [b] | 1.97 [b] | 1.02 [b] |
 | Input noise at 85 C, estimate | <= 170 uVrms | 157 [a] | 153 [a] | 153 [a] | 161 [a] |
@@ -42,7 +43,7 @@ Each figure names its run:
 | Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 35.5 [a] |
 | Power | <= 6 mW | 2.45 [a] | | | |
 | Phase margin, worst loop | >= 45 deg | 59.9 [a] | no operating point of the held-phase fixture [a] | 63.1 [a] | 59.2 [a] |
-| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | TT_STARTUP | 35 [b] | 43 [b] | 41 [b] |
+| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 32 [b] | 35 [b] | 43 [b] | 41 [b] |
 | Common-mode loop gain (project row) | >= 20 dB | 50.8 [a] | as phase margin | 46.8 [a] | 47.0 [a] |
 | Common-mode step error (project row) | <= 5 mV | 0.25 [a] | 0.75 [a] | 0.10 [a] | 0.21 [a] |
 | Output common mode at the first counted conversion (project row) | <= 10 mV | 5.3 [a] | 16.9 [c] | 4.3 [a] | 23.6 [d] |
