@@ -42,7 +42,7 @@ Each figure names its run:
 | Supply rejection, ten samples | >= 46 dB | 41.8 to 50.4 [f] | | | |
 | Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 35.5 [a] |
 | Power | <= 6 mW | 2.45 [a] | | | |
-| Phase margin, worst loop | >= 45 deg | 59.9 [a] | no operating point of the held-phase fixture [a] | 63.1 [a] | 59.2 [a] |
+| Phase margin, worst loop | >= 45 deg | 59.9 [a] | not ended in 30 minutes [a]: the held-phase fixture finds no operating point | 63.1 [a] | 59.2 [a] |
 | Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 32 [b] | 35 [b] | 43 [b] | 41 [b] |
 | Common-mode loop gain (project row) | >= 20 dB | 50.8 [a] | as phase margin | 46.8 [a] | 47.0 [a] |
 | Common-mode step error (project row) | <= 5 mV | 0.25 [a] | 0.75 [a] | 0.10 [a] | 0.21 [a] |
