@@ -181,7 +181,7 @@ In the full sign-off run of commit 82cc78c the failure is back at ss_cold for ev
 
 Cause. Reruns of the transfer deck's start (2 ps of transient, so that its .ic lines hold) show that the search fails on the followers' bias loop: with the gates vgp and vgn stated, it converges at ss_cold by dynamic gmin stepping alone, and so do the circuits of commit f5f2cf6 with the same start. The P loop has a second stable state at ss_cold (the comment on the start-up clamps in tusra_refbias), and the replicas with tusra_refbias alone find their operating point there only by source stepping. Among the rest of the stage, Newton lands between the two states. (Earlier trials with a plain operating point had dropped the .ic lines, which ngspice applies only to a transient's start, and so proved nothing.)
 
-Fix. The conversion decks first find the loop's levels on the replicas, tusra_vtop and tusra_refbias alone (the deck that gave vtop), and give them as a .nodeset, not an .ic, so that the loop stays closed in the stage's own operating point. At ss_cold the replicas alone give vgp = 0.3129 V and vgn = 0.6265 V, and the stage then settles at 0.3129 and 0.6264 V with sensep 0.07 mV above vrefp; its operating point converges by dynamic gmin stepping (transfer, ss_cold, ``signoff sim signoff/tusra.toml transfer --corner ss_cold``). The frozen fixture of stability, loopgain and noise cannot take that fix: an AC deck has no transient start, and a .nodeset on the same gates, on the sense outputs and on the virtual grounds still left its operating point at ss_cold to a transient start. Its stability and common-mode loop rows at ss_cold stay open (signoff/pending).
+Fix. The conversion decks first find the loop's levels on the replicas, tusra_vtop and tusra_refbias alone (the deck that gave vtop), and give them as a .nodeset, not an .ic, so that the loop stays closed in the stage's own operating point. At ss_cold the replicas alone give vgp = 0.3129 V and vgn = 0.6265 V, and the stage then settles at 0.3129 and 0.6264 V with sensep 0.07 mV above vrefp; its operating point converges by dynamic gmin stepping (transfer, ss_cold, ``signoff sim signoff/tusra.toml transfer --corner ss_cold``). The frozen fixture of stability, loopgain and noise cannot take that fix: an AC deck has no transient start, and a .nodeset on the same gates, on the sense outputs and on the virtual grounds still left its operating point at ss_cold to a transient start, and so did KLU in place of the default solver, with or without the .nodeset on the gates (operating point of the loop-gain deck at ss_cold, code 0). Its stability and common-mode loop rows at ss_cold stay open (signoff/pending).
 
 Sub-ADC operating point at ss_cold
 ----------------------------------
