@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - G1
      - The whole stage had no DC operating point (at tt ngspice went on from a transient one, whose end state depends on the solver; at ss_cold it stopped), so every transient figure started from an arbitrary state.
      - high
-     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors at their input or vtop plus vddd, the next stage's capacitors, the CMFB's sensing line at vcm), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. Every transient bench warms up on a full-scale residue (eleven conversions, fourteen in transfer) and fails unless the held residue repeats within 0.01 % FS before it counts.
+     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors at their input or vtop plus vddd, the next stage's capacitors, the CMFB's sensing line at vcm), the followers' bias-loop gates start from their level on the replicas alone (.nodeset, so that the loop stays closed; without it the stage had no operating point at ss_cold), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. Every transient bench warms up on a full-scale residue (eleven conversions, fourteen in transfer) and fails unless the held residue repeats within 0.01 % FS before it counts.
      - ``spice::check_log`` and ``warmup_cycles`` in ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run; ``make solvers`` (KLU against the default solver at tt, 0.0015 mV apart on the circuits of commit 5609660).
    * - G2
      - The switched-capacitor CMFB drove about 2.4 pF of load gates from about 130 fF of sensing; held in charge transfer its loop gain peaked at -3 dB, and the output common mode took tens of cycles to settle.
