@@ -166,6 +166,8 @@ Time step collapse at a loose tolerance
 
 At reltol 1e-3 one transfer run stopped with "timestep too small" on vcm during the edge search. The transfer and thresholds benches now run such a deck once more at reltol 1e-4 and say so in their log; every other transient bench runs at 1e-4 from the start.
 
+The start-up bench, which runs at 1e-3 with 1 ns steps, met the same collapse on vcm near 1.8 us after the ramp at tt and ss_hot, as the bias loops' clamps let go (CI run of commit 82cc78c, and ``signoff sim`` of start-up on commit c5bcac2, drawn cells extracted). It now takes the same second run at 1e-4; on commit 0d4d9ac that run counted 32 cycles at tt and 43 at ss_hot. Why the step collapses at vcm has not been traced.
+
 No operating point at ss_cold
 -----------------------------
 

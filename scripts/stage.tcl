@@ -6,6 +6,8 @@ namespace eval stage {
     variable periods {}
     variable period 50e-9
     variable vcm 0.56
+    variable vrefp 0.96
+    variable vrefm 0.16
     variable input_cm 0.0
     variable reltol 1e-4
     variable max_step 200e-12
@@ -184,7 +186,7 @@ proc stage::bias_levels {} {
         "* top-plate level and the followers' bias loop" \
         [spice::preamble {}] \
         "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" \
-        "Vcm vcm 0 [volts $::stage::vcm]" "Vrefp vrefp 0 0.96" "Vrefm vrefm 0 0.16" \
+        "Vcm vcm 0 [volts $::stage::vcm]" "Vrefp vrefp 0 [volts $::stage::vrefp]" "Vrefm vrefm 0 [volts $::stage::vrefm]" \
         "Vphi1 phi1 0 {vdig}" "Vphi1b phi1_b 0 0" \
         "Ibias ibias 0 20u" "Rbias ibias 0 1meg" \
         "XMbias ibias ibias vdda vdda sg13_lv_pmos w=4u l=1u" \
@@ -299,7 +301,7 @@ proc stage::results {log vins} {
 
 # average power of all supplies and references, in mW
 proc stage::power_mw {log} {
-    array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp 0.96 vrefm 0.16 vcm 0.56]
+    array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp $::stage::vrefp vrefm $::stage::vrefm vcm $::stage::vcm]
     set total 0.0
     set found 0
     foreach line [split $log \n] {
