@@ -5,16 +5,11 @@ BENCH ?= transfer
 CORNER ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: signoff sweep test sim psrr lock clean
+.PHONY: signoff test sim psrr lock clean
 
 # the three drawn cells alone, then the stage with them extracted; each run prints its own verdict
 signoff: layout
 	status=0; for config in $(CELLS:%=signoff/%.toml) $(CONFIG); do signoff run $$config || status=1; done; exit $$status
-
-# the full sign-off of the stage: CI's benches, then settling, static gain, start-up and
-# supply rejection at every corner; several CPU-hours, outside CI
-sweep: layout
-	signoff run sweeps/tusra.toml
 
 test:
 	tclsh tests/all.tcl
@@ -23,7 +18,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # supply rejection, ten samples of 65 conversions: about six CPU-hours, outside CI
-psrr:
+psrr: layout
 	signoff sim sweeps/tusra.toml psrr --corner tt
 
 lock:

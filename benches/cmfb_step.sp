@@ -43,17 +43,25 @@ Ikickn 0 outn pwl(0 0 1003n 0 1003.05n 100u 1003.5n 100u 1003.55n 0)
 .control
 set num_threads=1
 save outp outn
-tran 20p 1.05u 0 uic
+tran 20p 1.05u 0 1n
 let outcm = 0.5*(outp + outn)
+meas tran earlier find outcm at=0.9235u
 meas tran before find outcm at=0.9735u
 meas tran after find outcm at=1.0235u
 meas tran peak max outcm from=1.003u to=1.01u
 let step_mv = (peak - before)*1000
 let error_mv = abs(after - before)*1000
 let offset_mv = (before - 0.56)*1000
+let warmup_drift_mv = abs(before - earlier)*1000
 echo "step_mv = $&step_mv"
 echo "offset_mv = $&offset_mv"
-echo "error_mv = $&error_mv"
+echo "warmup_drift_mv = $&warmup_drift_mv"
+* a common mode still moving by more than 0.01 % FS a cycle before the step gives no figure
+if warmup_drift_mv < 0.08
+  echo "error_mv = $&error_mv"
+else
+  echo "warm-up not settled"
+end
 .endc
 
 .end

@@ -3,12 +3,12 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# Eleven warm-up conversions (nine needed at ff_hot) on the positive full-scale
-# residue with a quiet supply. The tone starts as the first counted conversion
+# Twelve warm-up conversions (nine needed at ff_hot), alternating the full-scale
+# codes with a quiet supply. The tone starts as the first counted conversion
 # tracks, and 64 conversions span four of its periods, so it lands in bin 4 of
 # each code's 32.
-set warmup 11
-set vins [stage::warmup $warmup 0.3975]
+set warmup 12
+set vins [stage::warmup $warmup]
 for {set index 0} {$index < 64} {incr index} {
     lappend vins [expr {$index % 2 ? 0.3 : -0.3}]
 }

@@ -11,24 +11,17 @@ foreach loop $loops {
     lassign [measure::loop_gain [measure::read_log loop_$loop.dat]] freqs mags phases
     set peak [tcl::mathfunc::max {*}$mags]
     if {$loop eq "common_mode"} { set cm_gain $peak }
-    if {$peak < 0} {
-        # a loop whose gain never reaches unity cannot ring; it has no margin to report
+    set margins [measure::loop_margins $loop $freqs $mags $phases]
+    if {![llength $margins]} {
         puts [format "loop %s gain stays below 0 dB (peak %.2f dB), no crossover" $loop $peak]
-        continue
     }
-
-    if {[lindex $mags 0] > 0} {
-        set margin [measure::phase_margin_deg $freqs $mags $phases]
-        puts [format "loop %s phase margin %.2f deg" $loop $margin]
-        if {$loop eq "common_mode"} { set cm_margin $margin }
-        if {$worst eq {} || $margin < $worst} { set worst $margin }
-        continue
-    }
-
-    # gain above 0 dB within a band only
-    puts [format "loop %s gain above 0 dB within a band only (peak %.2f dB)" $loop $peak]
-    foreach {frequency margin} [measure::band_margins $freqs $mags $phases] {
-        puts [format "loop %s phase margin %.2f deg at %.1f MHz" $loop $margin [expr {$frequency / 1e6}]]
+    foreach {frequency margin} $margins {
+        if {$frequency eq {}} {
+            puts [format "loop %s phase margin %.2f deg" $loop $margin]
+            if {$loop eq "common_mode"} { set cm_margin $margin }
+        } else {
+            puts [format "loop %s phase margin %.2f deg at %.1f MHz, above 0 dB within a band only" $loop $margin [expr {$frequency / 1e6}]]
+        }
         if {$worst eq {} || $margin < $worst} { set worst $margin }
     }
 }

@@ -14,7 +14,7 @@ set tolerance [expr {0.0005 * $measure::full_scale}]
 stage::clocking [concat {1e-6} [lrepeat $after 50e-9]] 25e-9
 # The figure compares conversions of one run with each other; at tt reltol 1e-3 with
 # 1 ns steps gave the same count as 1e-4 with 200 ps within one cycle (doc/cpu_budget.rst).
-stage::precision 1e-3 1e-9
+stage::precision 1e-3 1e-9 gear
 set vins [lrepeat [expr {$after + 1}] 0.3]
 # The bias sink ramps with them: a current fed back into the pin cancels the fixture's
 # 20 uA at zero, because a full sink on an unpowered chip drives ibias 20 V below ground.

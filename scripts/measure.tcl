@@ -102,6 +102,13 @@ proc measure::settling_error_pct {fast settled} {
     return [expr {100.0 * $worst / $full_scale}]
 }
 
+# residue of one input after a positive and after a negative full-scale conversion, apart in % FS
+proc measure::memory_pct {after_plus after_minus} {
+    variable full_scale
+    numbers memory [list $after_plus $after_minus] 2
+    return [expr {100.0 * abs($after_plus - $after_minus) / $full_scale}]
+}
+
 # largest difference between two runs of the same inputs, in V
 proc measure::worst_difference {name first second} {
     pairs $name $first $second
@@ -266,6 +273,26 @@ proc measure::band_margins {freqs mags phases} {
     return $margins
 }
 
+# Margins of one loop of the stability deck as {frequency margin ...}: one crossover
+# from a gain above 0 dB at the lowest frequency (frequency {}), or every crossing of
+# a loop above 0 dB within a band only. A differential charge-transfer loop that
+# never reaches 0 dB is broken, and fails; any other loop below 0 dB cannot ring
+# and gives no margin.
+proc measure::loop_margins {name freqs mags phases} {
+    pairs $name $freqs $mags
+    set peak [tcl::mathfunc::max {*}$mags]
+    if {$peak < 0} {
+        if {[string match differential* $name]} {
+            error [format "%s: loop gain never reaches 0 dB (peak %.2f dB)" $name $peak]
+        }
+        return {}
+    }
+    if {[lindex $mags 0] > 0} {
+        return [list {} [phase_margin_deg $freqs $mags $phases]]
+    }
+    return [band_margins $freqs $mags $phases]
+}
+
 # cycles until every later residue stays within the tolerance of the final one
 proc measure::settled_after {residues tolerance} {
     numbers startup $residues 2
@@ -278,20 +305,22 @@ proc measure::settled_after {residues tolerance} {
     return [expr {$last_out + 1}]
 }
 
-# Conversions of one input until the held residue repeats within the tolerance and
-# keeps repeating to the end. The last two must repeat, or nothing may be counted after them.
-proc measure::warmup_cycles {residues tolerance} {
-    numbers warmup $residues 2
+# Conversions until the held residue repeats within the tolerance and keeps repeating
+# to the end, each compared with the one a stride before it (2 where the codes
+# alternate). The last pair must repeat, or nothing may be counted after them.
+proc measure::warmup_cycles {residues tolerance {stride 1}} {
+    if {![string is integer -strict $stride] || $stride < 1} { error "warmup: stride must be a whole number from 1, not '$stride'" }
+    numbers warmup $residues [expr {$stride + 1}]
     numbers warmup [list $tolerance]
     if {$tolerance <= 0} { error "warmup: tolerance must be positive, got $tolerance" }
     set count [llength $residues]
     set first {}
-    for {set i [expr {$count - 1}]} {$i >= 1} {incr i -1} {
-        set step [expr {abs([lindex $residues $i] - [lindex $residues [expr {$i - 1}]])}]
+    for {set i [expr {$count - 1}]} {$i >= $stride} {incr i -1} {
+        set step [expr {abs([lindex $residues $i] - [lindex $residues [expr {$i - $stride}]])}]
         if {$step > $tolerance} { break }
         set first $i
     }
-    if {$first eq {}} {
+    if {$first eq {} || $first > $count - $stride} {
         error [format "warmup: held residue still moves by %.4f mV between the last two of %d conversions" \
             [expr {1000.0 * $step}] $count]
     }

@@ -9,9 +9,13 @@ namespace eval stage {
     variable vrefp 0.96
     variable vrefm 0.16
     variable input_cm 0.0
+    variable input_cms {}
     variable reltol 1e-4
-    variable max_step 200e-12
+    variable max_step 1e-9
+    variable method trap
     variable solver klu
+    variable full_scale_input 0.3975
+    variable pauses {}
 }
 
 proc stage::ns {seconds} { format %.6gn [expr {$seconds * 1e9}] }
@@ -26,10 +30,15 @@ proc stage::clocking {periods {tracking 25e-9}} {
     set ::stage::tracking $tracking
 }
 
-# simulator tolerance and largest time step of the following decks
-proc stage::precision {reltol {max_step 200e-12}} {
+# integration method, tolerance and largest time step of the following decks
+# Trap at reltol 1e-4 with 1 ns steps stays within 5 uV of a reltol 1e-5 run on the
+# drawn stage and costs a quarter less than gear with 200 ps; gear serves the decks
+# at 1e-3, where trap's ringing is not damped by a tight tolerance.
+proc stage::precision {reltol {max_step 1e-9} {method trap}} {
+    if {$method ni {trap gear}} { error "precision: unknown method '$method'" }
     set ::stage::reltol $reltol
     set ::stage::max_step $max_step
+    set ::stage::method $method
 }
 
 # matrix solver of the following decks: klu, or sparse (ngspice's default)
@@ -38,9 +47,24 @@ proc stage::solver {name} {
     set ::stage::solver $name
 }
 
-# input common mode against vcm
+# input common mode against vcm, for every conversion
 proc stage::input_offset {offset} {
     set ::stage::input_cm $offset
+    set ::stage::input_cms {}
+}
+
+# input common mode against vcm, one for each conversion (the last one repeats)
+proc stage::input_offsets {offsets} {
+    measure::numbers "input offsets" $offsets
+    set ::stage::input_cms $offsets
+}
+
+proc stage::offset_of {index} {
+    variable input_cm
+    variable input_cms
+    if {![llength $input_cms]} { return $input_cm }
+    if {$index >= [llength $input_cms]} { return [lindex $input_cms end] }
+    return [lindex $input_cms $index]
 }
 
 proc stage::period_of {index} {
@@ -76,20 +100,53 @@ proc stage::clock_source {count} {
 # each new input arrives 10 ns into the previous charge transfer, while the input switches are open
 proc stage::input_sources {vins} {
     variable vcm
-    variable input_cm
-    set centre [expr {$vcm + $input_cm}]
+    set centre [expr {$vcm + [offset_of 0]}]
     set plus [list 0 [volts [expr {$centre + [lindex $vins 0] / 2.0}]]]
     set minus [list 0 [volts [expr {$centre - [lindex $vins 0] / 2.0}]]]
     for {set index 1} {$index < [llength $vins]} {incr index} {
         set change [expr {[sample_time [expr {$index - 1}]] + 10e-9}]
+        set before [expr {$vcm + [offset_of [expr {$index - 1}]]}]
+        set after [expr {$vcm + [offset_of $index]}]
         set vin [lindex $vins $index]
         set previous [lindex $vins [expr {$index - 1}]]
-        foreach {time value} [list $change $previous [expr {$change + 100e-12}] $vin] {
+        foreach {time centre value} [list $change $before $previous [expr {$change + 100e-12}] $after $vin] {
             lappend plus [ns $time] [volts [expr {$centre + $value / 2.0}]]
             lappend minus [ns $time] [volts [expr {$centre - $value / 2.0}]]
         }
     }
-    return "Vinp inp_source 0 pwl([join $plus])\nVinn inn_source 0 pwl([join $minus])"
+    if {![llength $::stage::pauses]} {
+        return "Vinp inp_source 0 pwl([join $plus])\nVinn inn_source 0 pwl([join $minus])"
+    }
+    return [join [list "Vinp inp_stimulus 0 pwl([join $plus])" "Vinn inn_stimulus 0 pwl([join $minus])" \
+        "Vsearchp inp_source inp_stimulus dc 0" "Vsearchn inn_source inn_stimulus dc 0"] \n]
+}
+
+# Pauses of the following decks' transient, each a time and the control lines run
+# there before it resumes; with pauses, each input side has a dc source vsearchp or
+# vsearchn in series that those lines may alter.
+proc stage::pause_at {pauses} {
+    set previous 0.0
+    foreach {time lines} $pauses {
+        measure::numbers pause [list $time]
+        if {$time <= $previous} { error "pauses: time $time does not follow $previous" }
+        set previous $time
+    }
+    set ::stage::pauses $pauses
+}
+
+# the transient with its pauses
+proc stage::transient {stop start} {
+    variable pauses
+    set tran "tran 20p $stop 0 [ns $::stage::max_step][expr {$start eq "unpowered" ? " uic" : ""}]"
+    if {![llength $pauses]} { return $tran }
+    set lines {}
+    foreach {time actions} $pauses { lappend lines "stop when time = [ns $time]" }
+    foreach {time actions} $pauses {
+        lappend lines $tran {*}$actions
+        set tran resume
+    }
+    lappend lines resume
+    return [join $lines \n]
 }
 
 # residue held on the next stage, bits during charge transfer, average supply currents
@@ -221,11 +278,10 @@ proc stage::bias_from_log {log supply} {
 # stays closed in the operating point.
 proc stage::initial_state {vin0 start levels} {
     variable vcm
-    variable input_cm
     if {$start eq "unpowered"} { return "" }
     if {$start ne "steady"} { error "initial state: unknown start '$start'" }
-    set plus [volts [expr {$vcm + $input_cm + $vin0 / 2.0}]]
-    set minus [volts [expr {$vcm + $input_cm - $vin0 / 2.0}]]
+    set plus [volts [expr {$vcm + [offset_of 0] + $vin0 / 2.0}]]
+    set minus [volts [expr {$vcm + [offset_of 0] - $vin0 / 2.0}]]
     set lines {}
     set top [volts [dict get $levels vtop]]
     foreach {node level} [list xbootinp.top $plus xbootinn.top $minus xboottop.top $top ginp $plus ginn $minus gtop $top] {
@@ -242,8 +298,9 @@ proc stage::initial_state {vin0 start levels} {
 # no operating point for the whole stage at ss_cold. A deck whose supplies start at zero
 # starts with every node at 0 V (uic): that state is exact, while Newton finds no
 # solution at all among the unbiased devices.
-proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdig}"} {start steady}} {
+proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vdd}\nVddd vddd 0 {vdig}"} {start steady} {last_counted {}}} {
     set count [llength $vins]
+    if {$last_counted eq {}} { set last_counted [expr {$count - 1}] }
     set stop [ns [expr {[sample_time $count] + 1e-9}]]
     return [join [list \
         "* $title" \
@@ -252,33 +309,41 @@ proc stage::conversion_deck {title vins first_counted {supplies "Vdda vdda 0 {vd
         [clock_source $count] \
         [input_sources $vins] \
         [initial_state [lindex $vins 0] $start [expr {$start eq "steady" ? [bias_levels] : {}}]] \
-        ".option method=gear reltol=$::stage::reltol $::stage::solver" \
+        ".option method=$::stage::method reltol=$::stage::reltol $::stage::solver" \
         ".control" \
         "set num_threads=1" \
         "save v(loadp) v(loadn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) i(vdda) i(vddd) i(vrefp) i(vrefm) i(vcm) [probe_nodes]" \
-        "tran 20p $stop 0 [ns $::stage::max_step][expr {$start eq "unpowered" ? " uic" : ""}]" \
+        [transient $stop $start] \
         [measures $count $first_counted] \
         [levels $first_counted first] \
-        [levels [expr {$count - 1}] last] \
+        [levels $last_counted last] \
         ".endc" \
         ".end"] \n]
 }
 
-# warm-up conversions of one input ahead of those counted
-proc stage::warmup {count vin} {
-    if {$count < 2} { error "warm-up: $count conversions cannot show a repeat" }
-    return [lrepeat $count $vin]
+# Warm-up conversions ahead of those counted, alternating the positive and negative
+# full-scale inputs and ending on the negative one. A run of one code hides a memory
+# of the previous conversion that alternating codes show.
+proc stage::warmup {count} {
+    variable full_scale_input
+    if {$count < 4 || $count % 2} { error "warm-up: $count conversions, need an even number from 4 to show a repeat of each code" }
+    set vins {}
+    for {set index 0} {$index < $count} {incr index 2} {
+        lappend vins $full_scale_input [expr {-$full_scale_input}]
+    }
+    return $vins
 }
 
-# warm-up conversions until the held residue repeats within 0.01 % FS; fails if the
-# last two of them do not repeat
-proc stage::warmup_cycles {name log count} {
+# warm-up conversions until the held residue repeats within 0.01 % FS, each against
+# the conversion of the same code before it; fails if the last two of either code do not
+proc stage::warmup_cycles {name log count {first 0}} {
     set residues {}
     foreach row [spice::conversions $log] {
-        if {[lindex $row 0] < $count} { lappend residues [lindex $row 1] }
+        set index [lindex $row 0]
+        if {$index >= $first && $index < $first + $count} { lappend residues [lindex $row 1] }
     }
     if {[llength $residues] != $count} { error "warm-up of $name: [llength $residues] of $count conversions in the log" }
-    if {[catch {measure::warmup_cycles $residues [expr {1e-4 * $measure::full_scale}]} cycles]} {
+    if {[catch {measure::warmup_cycles $residues [expr {1e-4 * $measure::full_scale}] 2} cycles]} {
         error "warm-up of $name: $cycles"
     }
     puts "warm-up of $name repeats after $cycles of $count conversions"

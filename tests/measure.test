@@ -197,6 +197,24 @@ test pm-4 {no crossing fails} -body {
 test unwrap-1 {a jump through 180 degrees is taken out} -body {
     measure::unwrap {170 -170 -150 170}
 } -result {170.0 190.0 210.0 170.0}
+test loops-1 {a differential loop that never reaches 0 dB fails, either code} -body {
+    list [catch {measure::loop_margins differential_code0 {1e6 1e7 1e8} {-2 -5 -20} {0 -45 -90}} message] $message \
+        [catch {measure::loop_margins differential_code6 {1e6 1e7 1e8} {-0.5 -5 -20} {0 -45 -90}}]
+} -result {1 {differential_code0: loop gain never reaches 0 dB (peak -2.00 dB)} 1}
+test loops-2 {a bias loop below 0 dB gives no margin and does not fail} -body {
+    measure::loop_margins bias_vgp {1e6 1e7 1e8} {-2 -5 -20} {0 -45 -90}
+} -result {}
+test loops-3 {a loop above 0 dB at low frequency gives its one crossover} -body {
+    lassign [measure::loop_margins differential_code3 {1e6 1e7 1e8} {20 0.5 -20} {0 -120 -170}] frequency margin
+    list $frequency [expr {$margin > 55 && $margin < 62}]
+} -result {{} 1}
+test loops-4 {a loop above 0 dB within a band gives each crossing} -body {
+    llength [measure::loop_margins bias_vgn {1e6 2e6 4e6 8e6 16e6} {-3 -1 1 -1 -3} {60 40 0 -50 -60}]
+} -result 4
+test loops-5 {garbled or unequal data fail} -body {
+    list [catch {measure::loop_margins differential_code0 {1e6 1e7} {20 x} {0 -45}}] \
+        [catch {measure::loop_margins differential_code0 {1e6 1e7} {20} {0 -45}}]
+} -result {1 1}
 test band-1 {a loop above 0 dB within a band gets a margin at each crossing} -body {
     set margins [measure::band_margins {1e6 2e6 4e6 8e6 16e6} {-3 -1 1 -1 -3} {60 40 0 -50 -60}]
     lmap value $margins { format %.4g $value }
@@ -229,6 +247,20 @@ test warmup-3 {a repeat that does not last is not counted, either sign} -body {
     list [measure::warmup_cycles {0.001 0.001 0.0005 0.00045 0.00044} 0.00008] \
         [measure::warmup_cycles {-0.001 -0.001 -0.0005 -0.00045 -0.00044} 0.00008]
 } -result {4 4}
+test warmup-5 {alternating codes repeat against the conversion two before} -body {
+    list [measure::warmup_cycles {0.31 -0.31 0.3001 -0.3002 0.30005 -0.30025 0.30008 -0.3003} 0.00008 2] \
+        [catch {measure::warmup_cycles {0.31 -0.31 0.3001 -0.3002} 0.00008 1}]
+} -result {5 1}
+test warmup-6 {a stride of zero or fewer residues than a stride and one fail} -body {
+    list [catch {measure::warmup_cycles {0.1 0.1 0.1} 0.00008 0}] [catch {measure::warmup_cycles {0.1 0.1} 0.00008 2}]
+} -result {1 1}
+test memory-1 {memory in % FS, either order, factor of 2 visible} -body {
+    list [format %.4f [measure::memory_pct 0.0012 -0.0004]] [format %.4f [measure::memory_pct -0.0004 0.0012]] \
+        [measure::memory_pct 0.0004 0.0004]
+} -result {0.2000 0.2000 0.0}
+test memory-2 {a missing or garbled residue fails} -body {
+    list [catch {measure::memory_pct 0.001}] [catch {measure::memory_pct 0.001 nan}]
+} -result {1 1}
 test warmup-4 {a single, missing or garbled residue fails} -body {
     list [catch {measure::warmup_cycles {0.1} 0.00008}] [catch {measure::warmup_cycles {0.1 x} 0.00008}] \
         [catch {measure::warmup_cycles {0.1 0.1} 0}]

@@ -107,28 +107,70 @@ test solver-1 {decks run on KLU unless the default solver is asked for} -body {
     set sparse [stage::conversion_deck solver {0.3} 0 "Vdda vdda 0 pwl(0 0 1u {vdd})" unpowered]
     stage::solver klu
     list {*}[regexp -line -inline {^\.option .*$} $klu] {*}[regexp -line -inline {^\.option .*$} $sparse]
-} -result {{.option method=gear reltol=1e-4 klu} {.option method=gear reltol=1e-4 sparse}}
+} -result {{.option method=trap reltol=1e-4 klu} {.option method=trap reltol=1e-4 sparse}}
+test precision-1 {gear and its tolerance reach the deck, and an unknown method fails} -body {
+    stage::clocking {50e-9}
+    stage::precision 1e-3 1e-9 gear
+    set deck [stage::conversion_deck precision {0.3} 0 "Vdda vdda 0 pwl(0 0 1u {vdd})" unpowered]
+    stage::precision 1e-4
+    list {*}[regexp -line -inline {^\.option .*$} $deck] {*}[regexp -line -inline {^tran .*$} $deck] \
+        [catch {stage::precision 1e-4 1e-9 euler}]
+} -result {{.option method=gear reltol=1e-3 klu} {tran 20p 76n 0 1n uic} 1}
 test solver-2 {an unknown solver fails} -body {
     stage::solver umfpack
 } -returnCodes error -match glob -result {*unknown solver*}
-test warmup-1 {warm-up repeats its input, and one conversion cannot show a repeat} -body {
-    list [stage::warmup 3 -0.3] [catch {stage::warmup 1 0.0}]
-} -result {{-0.3 -0.3 -0.3} 1}
-set warm "conversion 0 0.0031 0 0 0 0 0 0\nconversion 1 0.00052 0 0 0 0 0 0\nconversion 2 0.00047 0 0 0 0 0 0\nconversion 3 0.00049 0 0 0 0 0 0\nconversion 4 0.3 1 1 1 1 1 1\n"
-test warmup-2 {the repeat is found among the warm-up conversions only} -body {
-    stage::warmup_cycles test $warm 4
-} -output "warm-up of test repeats after 3 of 4 conversions\n" -result 3
-test warmup-3 {a residue still moving at the last warm-up conversion fails} -body {
-    stage::warmup_cycles test [string map {0.00049 0.00060} $warm] 4
-} -returnCodes error -match glob -result {*warm-up of test*moves by 0.1300 mV*}
+test warmup-1 {warm-up alternates the full-scale codes and ends on the negative one} -body {
+    list [stage::warmup 4] [catch {stage::warmup 3}] [catch {stage::warmup 2}]
+} -result {{0.3975 -0.3975 0.3975 -0.3975} 1 1}
+set warm "conversion 0 0.3031 0 0 0 0 0 0\nconversion 1 -0.3052 0 0 0 0 0 0\nconversion 2 0.30047 0 0 0 0 0 0\nconversion 3 -0.30049 0 0 0 0 0 0\nconversion 4 0.30049 1 1 1 1 1 1\nconversion 5 -0.30052 0 0 0 0 0 0\nconversion 6 0.3 1 1 1 1 1 1\n"
+test warmup-2 {each conversion is compared with the last one of its own code} -body {
+    stage::warmup_cycles test $warm 6
+} -output "warm-up of test repeats after 5 of 6 conversions\n" -result 5
+test warmup-3 {a residue still moving at the last warm-up conversion of either code fails} -body {
+    list [catch {stage::warmup_cycles test [string map {-0.30052 -0.30065} $warm] 6} one] \
+        [catch {stage::warmup_cycles test [string map {"4 0.30049" "4 0.30060"} $warm] 6} other] \
+        [string match {*warm-up of test*moves by 0.1600 mV*} $one] [string match {*moves by 0.1300 mV*} $other]
+} -result {1 1 1 1}
 test warmup-4 {a missing warm-up conversion fails} -body {
-    stage::warmup_cycles test [string map {"conversion 1 " "conv 1 "} $warm] 4
-} -returnCodes error -match glob -result {*3 of 4 conversions*}
+    stage::warmup_cycles test [string map {"conversion 1 " "conv 1 "} $warm] 6
+} -returnCodes error -match glob -result {*5 of 6 conversions*}
+test warmup-6 {a warm-up later in the run is read from its own first conversion} -body {
+    stage::warmup_cycles test $warm 4 2
+} -output "warm-up of test repeats after 3 of 4 conversions\n" -result 3
 test warmup-5 {a deck counts its conversions after the warm-up} -body {
     stage::clocking {50e-9}
-    set deck [stage::conversion_deck warm [concat [stage::warmup 3 0.0] {0.3}] 3 "Vdda vdda 0 {vdd}" unpowered]
+    set deck [stage::conversion_deck warm [concat [stage::warmup 4] {0.3}] 4 "Vdda vdda 0 {vdd}" unpowered]
     regexp -line -inline {^meas tran current_vdda .*$} $deck
-} -result {{meas tran current_vdda avg i(vdda) from=175n to=225n}}
+} -result {{meas tran current_vdda avg i(vdda) from=225n to=275n}}
+test offsets-1 {each conversion takes its own input common mode, changed with its input} -body {
+    stage::clocking {50e-9}
+    stage::input_offsets {0.0 0.02}
+    set lines [split [stage::input_sources {0.2 -0.2}] \n]
+    stage::input_offset 0.0
+    set lines
+} -result {{Vinp inp_source 0 pwl(0 0.66 35n 0.66 35.1n 0.48)} {Vinn inn_source 0 pwl(0 0.46 35n 0.46 35.1n 0.68)}}
+test offsets-2 {a garbled common mode fails} -body {
+    stage::input_offsets {0.0 high}
+} -returnCodes error -match glob -result {*not a number*}
+test pause-1 {a paused transient stops at each time, runs its lines and resumes to the end} -body {
+    stage::clocking {50e-9}
+    stage::pause_at {35e-9 {{let a = 1}} 85e-9 {{let b = 2}}}
+    set deck [stage::conversion_deck pause {0.1 0.2} 0 "Vdda vdda 0 {vdd}" unpowered]
+    set sources [regexp -all -line -inline {^Vsearch.*$} $deck]
+    stage::pause_at {}
+    set start [string first "stop when" $deck]
+    list $sources [string range $deck $start [expr {[string first "\nlet held" $deck] - 1}]]
+} -result {{{Vsearchp inp_source inp_stimulus dc 0} {Vsearchn inn_source inn_stimulus dc 0}} {stop when time = 35n
+stop when time = 85n
+tran 20p 126n 0 1n uic
+let a = 1
+resume
+let b = 2
+resume}}
+test pause-2 {pauses out of order fail} -body {
+    stage::pause_at {85e-9 {} 35e-9 {}}
+} -returnCodes error -match glob -result {*does not follow*}
+
 test log-1 {a transient operating point fails the run} -body {
     spice::check_log transfer "Note: Transient op started\nNote: Transient op finished successfully\n"
 } -returnCodes error -match glob -result {*Transient op started*}
