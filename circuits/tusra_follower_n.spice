@@ -2,9 +2,12 @@
 .subckt tusra_follower_n vdda vssa ibias vx out vg phi1 phi1_b pup pup_b
 
 * battery capacitor and gate switch
+* vgn sits at 0.46 to 0.63 V, too high for an NMOS at 1.08 V, so the switch is a
+* PMOS alone, in an n-well on vg to take away its body effect. At 8 um it resets
+* Cb with a time constant of about 2.5 ns at ss_cold and ss_hot. phi1 is not
+* used in this cell.
 XCB gate vx cap_cmim w=25.77u l=25.77u
-XMSN gate phi1 vg vssa sg13_lv_nmos w=0.5u l=0.13u
-XMSP gate phi1_b vg vdda sg13_lv_pmos w=0.5u l=0.13u
+XMSP gate phi1_b vg vg sg13_lv_pmos w=8u l=0.13u ng=4
 
 * input device
 * XM1 sits in an isolated p-well (nBuLay) tied to out. With its body on vssa

@@ -2,9 +2,11 @@
 .subckt tusra_follower_p vdda vssa ibias vx out vg phi1 phi1_b pup pup_b
 
 * battery capacitor and gate switch
+* vgp sits at 0.31 to 0.44 V, where a PMOS hardly conducts, so the switch is an
+* NMOS alone. At 2 um it resets Cb with a time constant of about 2 ns at ss_hot
+* and 1.08 V. phi1_b is not used in this cell.
 XCB gate vx cap_cmim w=25.77u l=25.77u
-XMSN gate phi1 vg vssa sg13_lv_nmos w=0.5u l=0.13u
-XMSP gate phi1_b vg vdda sg13_lv_pmos w=0.5u l=0.13u
+XMSN gate phi1 vg vssa sg13_lv_nmos w=2u l=0.13u ng=2
 
 * input device, n-well tied to out
 XM1 fold gate out out sg13_lv_pmos w=36u l=0.3u ng=9

@@ -174,6 +174,13 @@ def ring(sheet, x0, y0, x1, y1, kind, net, fill=True):
     """Tap ring outside the box, filled with n-well for an ntap ring. Returns its outer box and terminals."""
     tap, width = ("ptap1", 0.78) if kind == "ptap" else ("ntap1", 1.0)
     x0, y0, x1, y1 = x0 - width, y0 - width, x1 + width, y1 + width
+
+    # The strips centre their contacts (0.16 um at 0.34 um pitch). Where the side
+    # strips leave less than 0.04 um at their ends, their last contacts come
+    # within 0.18 um of the end strips' contacts, so the ring is made taller.
+    slack = (y1 - y0 - 2 * width - 0.14 + 0.18) % 0.34
+    if slack < 0.08:
+        y1 += snap(0.1 - slack)
     across = sheet.variant(tap, w=um(x1 - x0), l=um(width))
     along = sheet.variant(tap, w=um(width), l=um(y1 - y0 - 2 * width))
     sheet.place(across, x0, y0)
@@ -207,14 +214,16 @@ class Row:
         return found + ([self.net] if self.net else []) + ([self.well] if self.well else [])
 
 
-def draw(sheet, rows, ports):
-    """Rows bottom up; channel k below row k and one above the last, a Metal2 track a net in each."""
+def draw(sheet, rows, ports, unused=()):
+    """Rows bottom up; channel k below row k and one above the last, a Metal2 track a net in each.
+    An unused port gets a labelled pad in the bottom channel."""
     channels = [[] for _ in range(len(rows) + 1)]
     for index, row in enumerate(rows):
         for channel, side in ((index, "down"), (index + 1, "up")):
             for net in row.nets(side):
                 if net not in channels[channel]:
                     channels[channel].append(net)
+    channels[0] += [net for net in unused if net not in channels[0]]
     for net in ports:
         if not any(net in nets for nets in channels):
             raise RuntimeError(f"port {net} has no terminal")
@@ -290,16 +299,19 @@ def follower_n(sheet):
     n = lambda *a, **k: mos(sheet, "nmos", *a, **k)
     p = lambda *a, **k: mos(sheet, "pmos", *a, **k)
     rows = [
-        Row("ptap", [n(0.5, 0.13, 1, d="gate", g="phi1", s="vg"),
-                     n(1, 0.13, 1, d="ibias", g="pup", s="ibf"),
+        Row("ptap", [n(1, 0.13, 1, d="ibias", g="pup", s="ibf"),
                      n(4, 1, 1, d="nbias", g="nbias", s="vssa"),
                      n(4, 1, 1, d="pcas", g="nbias", s="vssa"),
                      n(24, 0.13, 8, d="out", g="shunt", s="vssa")], net="vssa"),
         # Input device in a p-well on nBuLay, tied to out. Magic draws p-well only
         # around diffusion, so its taps must stay within 1 um of the device.
         Row("iso", [n(24, 0.3, 6, d="shunt", g="gate", s="out")], net="vdda", well="out"),
-        Row("ntap", [p(0.5, 0.13, 1, d="gate", g="phi1_b", s="vg"),
-                     p(1, 0.13, 1, d="ibias", g="pup_b", s="ibf"),
+        # Gate switch in an n-well on vg, beside the battery capacitor, so that
+        # the gate is one short track in the channel below. The well runs under
+        # the capacitor too, so its vx plate couples about 9 fF to vg.
+        Row("ntap", [p(8, 0.13, 4, d="gate", g="phi1_b", s="vg", d_side="down"),
+                     mim(sheet, 25.77, "gate", "vx")], net="vg"),
+        Row("ntap", [p(1, 0.13, 1, d="ibias", g="pup_b", s="ibf"),
                      p(1, 0.5, 1, d="ibias", g="ibias", s="ibf"),
                      p(1, 1, 1, d="nbias", g="ibf", s="vdda"),
                      p(1, 3, 1, d="pcas", g="pcas", s="vdda"),
@@ -310,18 +322,17 @@ def follower_n(sheet):
             net="vdda"),
         Row("ntap", [p(48, 4, 12, d="vdda", g="ibf", s="vdda"), p(48, 4, 12, d="vdda", g="ibf", s="vdda")],
             net="vdda"),
-        Row("bare", [resistor(sheet, "rhigh", 0.5, 92, 4, "ibias", "ibf"),
-                     mim(sheet, 25.77, "gate", "vx")]),
+        Row("bare", [resistor(sheet, "rhigh", 0.5, 92, 4, "ibias", "ibf")]),
     ]
-    draw(sheet, rows, ["vdda", "vssa", "ibias", "vx", "out", "vg", "phi1", "phi1_b", "pup", "pup_b"])
+    draw(sheet, rows, ["vdda", "vssa", "ibias", "vx", "out", "vg", "phi1", "phi1_b", "pup", "pup_b"],
+         unused=["phi1"])
 
 
 def follower_p(sheet):
     n = lambda *a, **k: mos(sheet, "nmos", *a, **k)
     p = lambda *a, **k: mos(sheet, "pmos", *a, **k)
     rows = [
-        Row("ptap", [n(0.5, 0.13, 1, d="gate", g="phi1", s="vg"),
-                     n(1, 0.13, 1, d="nbias", g="pup", s="nsink"),
+        Row("ptap", [n(1, 0.13, 1, d="nbias", g="pup", s="nsink"),
                      n(1, 0.13, 1, d="vgen", g="pup", s="vcas"),
                      n(1, 0.13, 1, d="ibias", g="pup", s="ibf"),
                      n(4, 0.5, 1, d="vgen", g="vgen", s="rep"),
@@ -332,8 +343,11 @@ def follower_p(sheet):
             net="vssa"),
         # input device in its own n-well, tied to out
         Row("ntap", [p(36, 0.3, 9, d="fold", g="gate", s="out")], net="out"),
-        Row("ntap", [p(0.5, 0.13, 1, d="gate", g="phi1_b", s="vg"),
-                     p(1, 0.13, 1, d="vgen", g="pup_b", s="vcas"),
+        # gate switch beside the battery capacitor, so that the gate is one short
+        # track in the channel below
+        Row("ptap", [n(2, 0.13, 2, d="gate", g="phi1", s="vg", d_side="down"), mim(sheet, 25.77, "gate", "vx")],
+            net="vssa"),
+        Row("ntap", [p(1, 0.13, 1, d="vgen", g="pup_b", s="vcas"),
                      p(1, 0.13, 1, d="ibias", g="pup_b", s="ibf"),
                      p(1, 0.5, 1, d="ibias", g="ibias", s="ibf"),
                      p(4, 1, 1, d="shunt", g="ibf", s="vdda"),
@@ -350,9 +364,10 @@ def follower_p(sheet):
                      resistor(sheet, "rhigh", 0.5, 92, 4, "ibias", "ibf"),
                      resistor(sheet, "rhigh", 0.5, 300, 10, "nbias", "nsink"),
                      resistor(sheet, "rhigh", 0.5, 300, 10, "vgen", "vcas")]),
-        Row("bare", [mim(sheet, 25.77, "gate", "vx"), mim(sheet, 20, "zero", "vdda"), mim(sheet, 36, "nsink", "vssa")]),
+        Row("bare", [mim(sheet, 20, "zero", "vdda"), mim(sheet, 36, "nsink", "vssa")]),
     ]
-    draw(sheet, rows, ["vdda", "vssa", "ibias", "vx", "out", "vg", "phi1", "phi1_b", "pup", "pup_b"])
+    draw(sheet, rows, ["vdda", "vssa", "ibias", "vx", "out", "vg", "phi1", "phi1_b", "pup", "pup_b"],
+         unused=["phi1_b"])
 
 
 class Ordered(Row):
