@@ -1,4 +1,4 @@
-* Reference followers: current, shift, gain, input capacitance, supply rejection and noise
+* Reference followers: current, shift, gain, input capacitance, supply rejection, gate reset and noise
 
 * supplies and bias
 VDDA vdda 0 dc {vdd} sin({vdd} 5m 1.25meg 0.8u)
@@ -19,7 +19,10 @@ RPHI2 phi2_s phi2 50
 RPHI2B phi2_b_s phi2_b 50
 
 * virtual ground: vcm in phi1, stepped to 0.64 V and 0.48 V in the phi2 of cycles 12 and 13
-VX vx_s 0 ac 1 pwl(0 0.56 602.35n 0.56 602.45n 0.64 623.95n 0.64 624.05n 0.56 652.35n 0.56 652.45n 0.48 673.95n 0.48 674.05n 0.56)
+* The 20 mV steps as tracking starts in cycles 80 and 81 kick the gates about
+* three times as far as a full-scale conversion does in the stage.
+VX vx_s 0 ac 1 pwl(0 0.56 602.35n 0.56 602.45n 0.64 623.95n 0.64 624.05n 0.56 652.35n 0.56 652.45n 0.48 673.95n 0.48 674.05n 0.56
++ 4025n 0.56 4025.1n 0.54 4075n 0.54 4075.1n 0.56)
 RX vx_s vx 50
 VXP vx vx_p dc 0
 VXN vx vx_n dc 0
@@ -34,18 +37,18 @@ RGN vgn_s vgn 100
 XP vdda_p 0 ibias vx_p outp vgp phi1 phi1_b 0 vdda_p tusra_follower_p
 XN vdda_n 0 ibias vx_n outn vgn phi1 phi1_b 0 vdda_n tusra_follower_n
 
-* noise copies: gates held on the battery capacitors as in phi2, output into
-* nine C1 units through the multiplexer's on-resistance
-VOPEN phi_open 0 dc 0
-VSHUT phi_shut 0 dc {vdig}
-XPQ vdda 0 ibias vx outp_quiet vgp phi_open phi_shut 0 vdda tusra_follower_p
-XNQ vdda 0 ibias vx outn_quiet vgn phi_open phi_shut 0 vdda tusra_follower_n
-RHOLDP xpq.gate vgp 100meg noisy=0
-RHOLDN xnq.gate vgn 100meg noisy=0
-RLOADP outp_quiet loadp 200
+* noise load: the multiplexer's on-resistance into nine C1 units, the gates
+* held on the battery capacitors as in phi2, and the plates held at their
+* precharge level, because with every switch open their operating point fails.
+* All stay open until the noise run.
+RHOLDP xp.gate vgp 1e15 noisy=0
+RHOLDN xn.gate vgn 1e15 noisy=0
+RLOADP outp loadp 1e15
 CLOADP loadp 0 540f
-RLOADN outn_quiet loadn 200
+RLOADN outn loadn 1e15
 CLOADN loadn 0 540f
+RPLATEP platep prep 1e15 noisy=0
+RPLATEN platen pren 1e15 noisy=0
 
 * nine C1 units per follower behind a multiplexer switch, precharged in phi1
 VPREP prep 0 dc 0.36
@@ -83,6 +86,8 @@ XCN9 platen 0 cap_cmim w=6.27u l=6.27u
 set num_threads=1
 
 op
+let level = v(phi1_s)
+set digital = "$&level"
 let current = i(vsupp)*1e6
 set current_p = "$&current"
 let current = i(vsupn)*1e6
@@ -92,7 +97,7 @@ set current_n = "$&current"
 set gate_p = 0.30
 set gate_n = 0.62
 repeat 2
-  tran 50p 580n
+  tran 50p 580n 0 1n
   let shp = v(outp)-v(vx_p)
   let shn = v(vx_n)-v(outn)
   meas tran sp find shp at=573.5n
@@ -106,7 +111,7 @@ repeat 2
   destroy all
 end
 
-tran 50p 4.01u
+tran 50p 4.1u 0 1n
 let shp = v(outp)-v(vx_p)
 let shn = v(vx_n)-v(outn)
 meas tran shift_p find shp at=573.5n
@@ -182,6 +187,30 @@ let an = 2/64*sqrt(rn*rn + in*in)
 let psr_p = 20*log10(5m/ap)
 let psr_n = 20*log10(5m/an)
 
+* gates 20 ns into the tracking after each kick, against the quiet cycle 79
+let gate_error_p = v(xp.gate) - v(vgp)
+let gate_error_n = v(xn.gate) - v(vgn)
+meas tran quiet_p find gate_error_p at=3995n
+meas tran quiet_n find gate_error_n at=3995n
+meas tran kick_p find gate_error_p at=4025.2n
+meas tran kick_n find gate_error_n at=4025.2n
+meas tran down_p find gate_error_p at=4045n
+meas tran down_n find gate_error_n at=4045n
+meas tran up_p find gate_error_p at=4095n
+meas tran up_n find gate_error_n at=4095n
+let reset_p = abs(down_p - quiet_p)
+if abs(up_p - quiet_p) > reset_p
+  let reset_p = abs(up_p - quiet_p)
+end
+let reset_n = abs(down_n - quiet_n)
+if abs(up_n - quiet_n) > reset_n
+  let reset_n = abs(up_n - quiet_n)
+end
+let reset_p = reset_p*1e6
+let reset_n = reset_n*1e6
+let kick_p = (kick_p - quiet_p)*1e3
+let kick_n = (kick_n - quiet_n)*1e3
+
 echo "current_ua_p = $current_p"
 echo "shift_v_p = $&shift_p"
 echo "vg_v_p = $gate_p"
@@ -190,6 +219,8 @@ echo "cin_ff_p = $&cin_p"
 echo "psr_db_p = $&psr_p"
 echo "drift_uv_p = $&drift_p"
 echo "settle_ns_p = $&settle_p"
+echo "kick_mv_p = $&kick_p"
+echo "reset_uv_p = $&reset_p"
 echo "current_ua_n = $current_n"
 echo "shift_v_n = $&shift_n"
 echo "vg_v_n = $gate_n"
@@ -198,15 +229,28 @@ echo "cin_ff_n = $&cin_n"
 echo "psr_db_n = $&psr_n"
 echo "drift_uv_n = $&drift_n"
 echo "settle_ns_n = $&settle_n"
+echo "kick_mv_n = $&kick_n"
+echo "reset_uv_n = $&reset_n"
 
-* output noise of the held copies, 100 kHz to 300 MHz; 10 MHz is point 40
-noise v(outp_quiet) vx dec 20 100k 300meg
+* output noise with the gates and multiplexers open and the noise load on,
+* 100 kHz to 300 MHz; 10 MHz is point 40
+alter @vphi1[pulse] = [ 0 0 0 0.1n 0.1n 1n 2n ]
+alter @vphi1b[pulse] = [ $digital $digital 0 0.1n 0.1n 1n 2n ]
+alter @vphi2[pulse] = [ 0 0 0 0.1n 0.1n 1n 2n ]
+alter @vphi2b[pulse] = [ $digital $digital 0 0.1n 0.1n 1n 2n ]
+alter rholdp = 100meg
+alter rholdn = 100meg
+alter rloadp = 200
+alter rloadn = 200
+alter rplatep = 1g
+alter rplaten = 1g
+noise v(outp) vx dec 20 100k 300meg
 let total = onoise_total*1e6
 echo "noise_uvrms_p = $&total"
 setplot previous
 let density = onoise_spectrum[40]*1e9
 echo "noise_nv_p = $&density"
-noise v(outn_quiet) vx dec 20 100k 300meg
+noise v(outn) vx dec 20 100k 300meg
 let total = onoise_total*1e6
 echo "noise_uvrms_n = $&total"
 setplot previous
