@@ -32,10 +32,23 @@ lock:
 clean:
 	rm -rf build
 
-# drawn core: the OTA and both followers from the kit's PCells
+# drawn core: the OTA and both followers from the kit's PCells, extracted by Magic, then
+# with their parallel fingers merged for the stage benches
+#
+# Each cell is extracted under its own configuration, because signoff/tusra.toml refuses
+# to load before the merged netlists exist. A layout that does not match its schematic
+# gets no merged netlist and does not stop the build, so that the cell's own LVS check
+# can report it (the planted pair-order fault); the stage configuration then fails on
+# the missing file.
 .PHONY: layout
 layout:
 	$(PYTHON_EXE) layout/draw_core.py build/gds
+	rm -rf build/merged
+	for cell in $(CELLS); do \
+	  if signoff extract signoff/$$cell.toml $$cell; then \
+	    tclsh scripts/merge_fingers.tcl build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  else echo "$$cell: no merged netlist, because its layout does not match the schematic"; fi; \
+	done
 
 # Transfer's code centres at tt under KLU and under ngspice's default solver, which must
 # agree within 0.2 mV; outside CI. signoff reports the transfer rows as not measured,
