@@ -17,9 +17,10 @@ test:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# supply rejection, ten samples of 65 conversions: about six CPU-hours, outside CI
+# supply rejection, ten samples of 65 conversions: about six CPU-hours, outside CI; on
+# Magic's own extraction, because the merged netlists share one mismatch draw a device
 psrr: layout
-	signoff sim sweeps/tusra.toml psrr --corner tt
+	signoff sim sweeps/tusra.toml psrr --corner tt -D cell_netlists=build/extracted
 
 lock:
 	signoff lock

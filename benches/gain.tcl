@@ -3,8 +3,9 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 source [file join [file dirname [info script]] .. scripts stage.tcl]
 
-# 100 ns cycles leave about 72 ns for charge transfer; at tt 250 ns cycles gave the same figure
-stage::clocking {100e-9}
+# 75 ns cycles leave about 47 ns for charge transfer, more than twice the 21 ns in which
+# the residue settles to 0.05 % FS; at tt 100 and 250 ns cycles gave the same figure
+stage::clocking {75e-9}
 
 # Three inputs over +-40 mV of each code centre (160 mV of residue). At the input
 # common-mode limits the end codes and the middle one, after six conversions of

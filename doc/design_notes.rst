@@ -227,3 +227,10 @@ Fix, in three attempts, each a run of the start-up deck at all four corners with
 3. The second timer is about 1.6 times longer: after a 1 us ramp hold falls at 1.3 to 1.4 us and pup at 2.5 to 2.8 us.
 
 With the third setting the start-up deck counts 37 cycles at tt, 34 at ss_cold, 43 at ss_hot and 30 at ff_hot (reltol 1e-3, 1 ns steps, 56 cycles), against the limit of 64. What remains after pup falls is a drift of about 1 mV over a microsecond: the ibias filter's capacitor is a MOS device whose gate current (2.5 nA at tt and 10 nA at ff_hot at 0.65 V, from an operating point of the device alone) puts the filtered node 0.6 to 2.4 mV off ibias through the filter's resistor in steady state, and when the bypass opens the node moves there with the filter's time constant. The bias loop takes the drift out, since the replicas drift alike.
+
+Battery memory
+--------------
+
+What the settling bench read as a drift over long charge transfers (settling references that disagree, above) was a memory of earlier codes in the followers' batteries. Each follower's gate switch resets its battery capacitor (1 pF from vx to the input device's gate) to vg while the cell tracks. The old 0.5/0.13 um transmission gates could not do that at vg of 0.3 to 0.63 V, where both of their devices work near threshold: at ss_cold vgn is 0.63 V, which leaves the NMOS 0.45 V of gate drive before its body effect, and the PMOS, with its n-well on vdda, hardly passes vgp of 0.31 to 0.44 V at all. On the follower bench, with a 20 mV kick given as tracking starts, the N gate was still 3.7 mV from its level 20 ns later at tt and 16.5 mV at ss_cold, and the P gate 0.23 and 2.5 mV. In the stage a code-centre input (0 V) then read 0.770 mV low after a +FS conversion and 1.148 mV high after a -FS conversion at tt, 0.24 % FS apart (``signoff sim`` at tt of the settling bench of commit 454131a, then with eight warm-up conversions, on the circuits of commit c7c54f2 and Magic's netlists).
+
+Fix. One device in each cell: the P follower's switch is a 2/0.13 um NMOS, and the N follower's an 8/0.13 um PMOS whose n-well sits on vg, so it has no body effect. The reset time constant is then about 2 to 2.6 ns at the slow corners, and each gate is within 9 uV of its quiet level 20 ns into tracking at every corner (``follower`` bench, rows follower_p_reset and follower_n_reset, 80 uV allowed; 0.010 / 0.15, 1.13 / 5.70, 1.06 / 8.71 and 0.008 / 0.017 uV P / N at tt, ss_cold, ss_hot and ff_hot). A bootstrapped NMOS would load the gate less, but its boost capacitor recharges from vg every cycle, about 10 fC a cell, which the bias loop's amplifier can supply only with an input offset that moves S. Each switch is now drawn beside its battery capacitor, so the gate is one short track: the wiring on the gate fell from about 40 fF to 15 fF, the followers gained 1.5 to 2.6 % of gain, and the N follower 5 to 10 dB of supply rejection, because the long gate link had also coupled vdda into the gate. With the new followers the same code-centre input reads +0.168 mV after +FS and -0.027 mV after -FS at tt, 0.024 % FS apart (settling bench at tt on commit 2377863, Magic's netlists), within the 0.05 % FS of the code_memory row.
