@@ -2,7 +2,7 @@
 * The clock lines are held at the levels of phi2 (phase = 2) or phi1 (phase = 1).
 * Nodes that only hold charge get 100 Mohm to the level they are charged to;
 * that leaves the loop untouched above about 100 kHz.
-.param vcm=0.56 vrefp=0.96 vrefm=0.16 phase=2 code=3 boost=0.8
+.param vcm=0.56 vrefp=0.96 vrefm=0.16 phase=2 code=3 boost=0.8 vgp_level=0.35 vgn_level=0.55
 
 * supplies, references and bias
 Vdda vdda 0 {vdd}

@@ -32,7 +32,7 @@ proc feedback_factors {name title fixtures} {
 }
 
 set common {benches/frozen_fixture.spice}
-lassign [feedback_factors loopgain_vgrb "loopgain, virtual-ground reference followers" [concat $common benches/frozen_followers.spice]] vgrb loops
+lassign [feedback_factors loopgain_vgrb "loopgain, virtual-ground reference followers" [concat $common benches/frozen_followers.spice benches/frozen_levels.spice]] vgrb loops
 lassign [feedback_factors loopgain_conventional "loopgain, conventional flip-around" [concat $common benches/frozen_conventional.spice]] conventional
 foreach code {0 1 2 3 4 5 6} a $vgrb b $conventional loop $loops {
     puts [format "code %d feedback %.4f against %.4f, loop gain %.1f" $code $a $b $loop]

@@ -1,6 +1,7 @@
 * Tusra noise: charge-transfer output noise from .noise, referred to the input with the sampled kT/C
 .include benches/frozen_fixture.spice
 .include benches/frozen_followers.spice
+.include benches/frozen_levels.spice
 .option method=gear
 
 .control

@@ -25,7 +25,7 @@ RPHI2 phi2_s phi2 50
 RPHI2B phi2_b_s phi2_b 50
 
 * loop and replicas; the series sources open each loop for the ac analysis
-XREF vdda 0 ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias
+XREF vdda 0 ibias vcm vrefp vrefm sensep sensen vgp vgn phi1 phi1_b pup pup_b tusra_refbias
 XREPP vdda 0 ibias vcm sensep_rep vgp phi1 phi1_b pup pup_b tusra_follower_p
 XREPN vdda 0 ibias vcm sensen_rep vgn phi1 phi1_b pup pup_b tusra_follower_n
 VBRKP sensep_rep sensep dc 0 ac 0
@@ -70,7 +70,6 @@ XCN8 platen 0 cap_cmim w=6.27u l=6.27u
 XCN9 platen 0 cap_cmim w=6.27u l=6.27u
 
 .option method=gear reltol=1e-4
-.nodeset v(vgp)=0.3 v(vgn)=0.55
 
 .control
 set num_threads=1
@@ -101,7 +100,7 @@ let fu = fu_n/1e6
 set fu_n = "$&fu"
 
 * start-up: S at the end of every phi2 after the ramp
-tran 50p 4.51u
+tran 50p 4.51u 0 1n
 let s = v(outp1) - v(outn1)
 let ds = v(vrefp) - v(vrefm)
 let k = 20
@@ -128,6 +127,10 @@ meas tran idd avg i(vdda) from=4.0u to=4.5u
 let s_unloaded_pct = ((sp_final - sn_final)/dk - 1)*100
 meas tran vdd_final find v(vdda) at=4.4735u
 let power_mw = -idd*vdd_final*1e3
+meas tran hold_fall when v(xref.hold)=0.5 fall=1
+meas tran pup_fall when v(pup)=0.5 fall=1
+let hold_us = hold_fall*1e6
+let pup_us = pup_fall*1e6
 
 echo "s_error_pct = $&s_error_pct"
 echo "s_unloaded_error_pct = $&s_unloaded_pct"
@@ -142,6 +145,8 @@ echo "i_vcm_ua = $&icm"
 echo "i_vrefp_ua = $&irefp"
 echo "i_vrefm_ua = $&irefm"
 echo "power_mw = $&power_mw"
+echo "hold_release_us = $&hold_us"
+echo "pup_release_us = $&pup_us"
 .endc
 
 .end

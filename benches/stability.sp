@@ -1,6 +1,7 @@
 * Tusra stability: loop gain of the charge-transfer loop at every code, its common mode, and both bias loops
 .include benches/frozen_fixture.spice
 .include benches/frozen_followers.spice
+.include benches/frozen_levels.spice
 .option method=gear
 
 .control

@@ -1,5 +1,5 @@
 * tusra_refbias
-.subckt tusra_refbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b
+.subckt tusra_refbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn phi1 phi1_b pup pup_b
 
 * bias, 2.5 uA branches
 XMB1 nb ibias vdda vdda sg13_lv_pmos w=0.5u l=1u
@@ -23,14 +23,34 @@ XMP2 dp2 lp2 tailp vssa sg13_lv_nmos w=8u l=2u ng=2
 XMLP1 dp1 dp1 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
 XMLP2 dp2 dp2 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
 XMOP1 op1 dp1 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
-XMOP1C vgp pcas op1 vdda sg13_lv_pmos w=4u l=1u
+XMOP1C drivep pcas op1 vdda sg13_lv_pmos w=4u l=1u
 XMOP2 op2 dp2 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
 XMOP2C mp pcas op2 vdda sg13_lv_pmos w=4u l=1u
 XMOP3 op3 mp vssa vssa sg13_lv_nmos w=2u l=4u
 XMOP3C mp ncas op3 vssa sg13_lv_nmos w=2u l=1u
 XMOP4 op4 mp vssa vssa sg13_lv_nmos w=2u l=4u
-XMOP4C vgp ncas op4 vssa sg13_lv_nmos w=2u l=1u
+XMOP4C drivep ncas op4 vssa sg13_lv_nmos w=2u l=1u
 XCP vgp vssa cap_cmim w=44.7u l=44.7u
+
+* P output steering
+* The loop integrates only while the replica tracks (phi1), so vgp holds in
+* charge transfer. Meanwhile the output current goes to parkp, which a buffer
+* holds at vgp, so the cascodes stay in saturation and drivep returns to vgp
+* with no charge of its own.
+XMSTP1 drivep phi1 vgp vssa sg13_lv_nmos w=0.5u l=0.13u
+XMSTP2 drivep phi1_b vgp vdda sg13_lv_pmos w=0.5u l=0.13u
+XMSTP3 drivep phi1_b parkp vssa sg13_lv_nmos w=0.5u l=0.13u
+XMSTP4 drivep phi1 parkp vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* P park buffer, PMOS pair at vgp (0.3 to 0.45 V), 2.5 uA
+* parkp is its output and its inverting input. XCBP keeps the output pole
+* below the mirror's. An offset of a few mV costs under 0.1 fC at each change.
+XMBPT tailbp ibias vdda vdda sg13_lv_pmos w=0.5u l=1u
+XMBP1 dbp vgp tailbp vdda sg13_lv_pmos w=4u l=1u
+XMBP2 parkp parkp tailbp vdda sg13_lv_pmos w=4u l=1u
+XMBPL1 dbp dbp vssa vssa sg13_lv_nmos w=2u l=2u
+XMBPL2 parkp dbp vssa vssa sg13_lv_nmos w=2u l=2u
+XCBP parkp vssa cap_cmim w=12u l=12u
 
 * N loop amplifier, PMOS pair at vrefm
 * vgn falls while sensen is above vrefm.
@@ -40,14 +60,28 @@ XMN2 dn2 sensen tailn vdda sg13_lv_pmos w=8u l=2u ng=2
 XMLN1 dn1 dn1 vssa vssa sg13_lv_nmos w=2u l=4u
 XMLN2 dn2 dn2 vssa vssa sg13_lv_nmos w=2u l=4u
 XMON1 on1 dn1 vssa vssa sg13_lv_nmos w=2u l=4u
-XMON1C vgn ncas on1 vssa sg13_lv_nmos w=2u l=1u
+XMON1C driven ncas on1 vssa sg13_lv_nmos w=2u l=1u
 XMON2 on2 dn2 vssa vssa sg13_lv_nmos w=2u l=4u
 XMON2C mn ncas on2 vssa sg13_lv_nmos w=2u l=1u
 XMON3 on3 mn vdda vdda sg13_lv_pmos w=4u l=4u
 XMON3C mn pcas on3 vdda sg13_lv_pmos w=4u l=1u
 XMON4 on4 mn vdda vdda sg13_lv_pmos w=4u l=4u
-XMON4C vgn pcas on4 vdda sg13_lv_pmos w=4u l=1u
+XMON4C driven pcas on4 vdda sg13_lv_pmos w=4u l=1u
 XCN vgn vssa cap_cmim w=44.7u l=44.7u
+
+* N output steering, as on the P side
+XMSTN1 driven phi1 vgn vssa sg13_lv_nmos w=0.5u l=0.13u
+XMSTN2 driven phi1_b vgn vdda sg13_lv_pmos w=0.5u l=0.13u
+XMSTN3 driven phi1_b parkn vssa sg13_lv_nmos w=0.5u l=0.13u
+XMSTN4 driven phi1 parkn vdda sg13_lv_pmos w=0.5u l=0.13u
+
+* N park buffer, NMOS pair at vgn (0.45 to 0.65 V), 2.5 uA
+XMBNT tailbn nb vssa vssa sg13_lv_nmos w=2u l=2u
+XMBN1 dbn vgn tailbn vssa sg13_lv_nmos w=4u l=1u
+XMBN2 parkn parkn tailbn vssa sg13_lv_nmos w=4u l=1u
+XMBNL1 dbn dbn vdda vdda sg13_lv_pmos w=4u l=2u
+XMBNL2 parkn dbn vdda vdda sg13_lv_pmos w=4u l=2u
+XCBN parkn vssa cap_cmim w=12u l=12u
 
 * supply detector
 * A copy of ibias is compared with a current that grows with vdda; det
@@ -62,8 +96,7 @@ XMI2P clamp clamp_b vdda vdda sg13_lv_pmos w=0.5u l=0.13u
 XMI2N clamp clamp_b vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 
 * start-up clamps, held by hold for a while after the detector lets go
-* vgp is parked at vrefm, not vcm: from vcm the P replica would rise to vdda
-* at ss_cold, pinch the pair and hold the loop in a second stable state.
+* vgp is parked at vrefm, below its level at every corner, and vgn at vcm.
 XMCPN vgp hold vrefm vssa sg13_lv_nmos w=1u l=0.13u
 XMCPP vgp hold_b vrefm vdda sg13_lv_pmos w=1u l=0.13u
 XMCNN vgn hold vcm vssa sg13_lv_nmos w=1u l=0.13u

@@ -28,7 +28,7 @@ Xdnn vdda vssa ibias vxn refdn_n vgn phi1 phi1_b pup pup_b tusra_follower_n
 * follower bias loop with its clocked replicas, and the top-plate level vtop
 Xrepp vdda vssa ibias vtop sensep vgp phi1 phi1_b pup pup_b tusra_follower_p
 Xrepn vdda vssa ibias vtop sensen vgn phi1 phi1_b pup pup_b tusra_follower_n
-Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias
+Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn phi1 phi1_b pup pup_b tusra_refbias
 
 * top-plate level, and a copy of it for the top-plate bootstrap
 * The bootstrap draws about 0.25 pC from its input each cycle. Fed from vtop it

@@ -177,13 +177,14 @@ proc stage::level_figures {log} {
 # The top plates sample vtop, and the top-plate bootstrap holds its level plus vddd.
 # The replica tusra_vtop sets it alone. The same deck finds the gate levels vgp and
 # vgn of the followers' bias loop, on the replicas and tusra_refbias alone, in
-# tracking as at the start of a conversion deck. At ss_cold the whole stage finds
-# no operating point without them: the P loop has a second stable state there (see
-# tusra_refbias), and Newton lands between the two. The conversion decks give these
-# levels as .nodeset, so their operating point is still the stage's own.
+# tracking as at the start of a conversion deck. Each loop is opened at its gate,
+# which a source sweeps over the supply. The amplifier's output current must cross
+# zero exactly once, from charging the gate to discharging it, so the loop has one
+# stable state, and the crossing is the level.
 proc stage::bias_levels {} {
+    set supply $::env(SIGNOFF_VDD)
     set deck [join [list \
-        "* top-plate level and the followers' bias loop" \
+        "* top-plate level and the followers' bias loop, opened at the gates" \
         [spice::preamble {}] \
         "Vdda vdda 0 {vdd}" "Vssa vssa 0 0" \
         "Vcm vcm 0 [volts $::stage::vcm]" "Vrefp vrefp 0 [volts $::stage::vrefp]" "Vrefm vrefm 0 [volts $::stage::vrefm]" \
@@ -193,32 +194,65 @@ proc stage::bias_levels {} {
         "Xvtop vdda vssa ibias vtop tusra_vtop" \
         "Xrepp vdda vssa ibias vtop sensep vgp phi1 phi1_b pup pup_b tusra_follower_p" \
         "Xrepn vdda vssa ibias vtop sensen vgn phi1 phi1_b pup pup_b tusra_follower_n" \
-        "Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn pup pup_b tusra_refbias" \
-        ".control" "op" \
+        "Xrefbias vdda vssa ibias vcm vrefp vrefm sensep sensen vgp vgn phi1 phi1_b pup pup_b tusra_refbias" \
+        "Vgp vgp 0 [volts [expr {$supply / 3.0}]]" "Vgn vgn 0 [volts [expr {$supply / 2.0}]]" \
+        ".option klu" ".control" "set wr_singlescale" "op" \
         "let level = v(vtop)" "echo \"vtop_level \$&level\"" \
-        "let level = v(vgp)" "echo \"vgp_level \$&level\"" \
-        "let level = v(vgn)" "echo \"vgn_level \$&level\"" \
+        "dc Vgp 0 [volts $supply] 0.002" "wrdata bias_sweep_vgp.txt i(vgp)" \
+        "dc Vgn 0 [volts $supply] 0.002" "wrdata bias_sweep_vgn.txt i(vgn)" \
         ".endc" ".end"] \n]
-    return [bias_from_log [spice::run bias_levels $deck] $::env(SIGNOFF_VDD)]
-}
-
-proc stage::bias_from_log {log supply} {
-    set levels {}
-    foreach name {vtop vgp vgn} {
-        if {![regexp -line "^${name}_level\\s+(\\S+)\\s*\$" $log -> level]} { error "bias levels: no ${name}_level line in the log" }
-        measure::numbers ${name}_level [list $level]
-        if {$level <= 0.0 || $level >= $supply} { error "bias levels: $name at $level V lies outside the supply" }
-        dict set levels $name $level
+    set log [spice::run bias_levels $deck]
+    set levels [dict create vtop [top_from_log $log $supply]]
+    foreach name {vgp vgn} {
+        set in [open [file join [spice::env SIGNOFF_DIR] bias_sweep_$name.txt]]
+        set text [read $in]
+        close $in
+        set gates {}
+        set currents {}
+        foreach {gate current} [regexp -all -inline {\S+} $text] {
+            lappend gates $gate
+            lappend currents $current
+        }
+        dict set levels $name [crossing $name $gates $currents]
     }
     return $levels
 }
 
+proc stage::top_from_log {log supply} {
+    if {![regexp -line {^vtop_level\s+(\S+)\s*$} $log -> level]} { error "bias levels: no vtop_level line in the log" }
+    measure::numbers vtop_level [list $level]
+    if {$level <= 0.0 || $level >= $supply} { error "bias levels: vtop at $level V lies outside the supply" }
+    return $level
+}
+
+# Gate level where the current into the gate, rising with the gate, changes from
+# positive to negative, by linear interpolation; any other number of sign changes fails
+proc stage::crossing {name gates currents} {
+    measure::pairs $name $gates $currents
+    measure::numbers $name $currents 2
+    set found {}
+    set changes 0
+    for {set k 1} {$k < [llength $gates]} {incr k} {
+        set before [lindex $currents [expr {$k - 1}]]
+        set after [lindex $currents $k]
+        if {($before > 0) == ($after > 0)} { continue }
+        incr changes
+        if {$before <= 0} { error "$name: the output current rises through zero at [lindex $gates $k] V, so the loop there is unstable" }
+        set low [lindex $gates [expr {$k - 1}]]
+        set found [expr {$low + ([lindex $gates $k] - $low) * $before / ($before - $after)}]
+    }
+    if {$changes != 1} { error "$name: the output current changes sign $changes times over the sweep, not once" }
+    return $found
+}
+
 # Charge-holding nodes in tracking, at the level each holds in steady state: the
 # input and top-plate boost capacitors (on, the top plate's at vtop), the next stage's
-# capacitors (open), the power-up timers' capacitors (run out to vdda), and the
-# CMFB's sensing line and the shorted outputs at vcm. The bias loop's gates, held
-# on tusra_refbias's capacitors, are only a starting guess (.nodeset): the loop
-# stays closed in the operating point.
+# capacitors (open), the power-up timers' capacitors (run out to vdda), the CMFB's
+# sensing line and the shorted outputs at vcm, and the bias loop's gates on their
+# capacitors. With the gates free, Newton's search at ss_cold succeeds or fails
+# with small changes to tusra_refbias, although the loop has one stable state
+# (bias_levels checks it). So the gates start at the level found on the replicas,
+# and the loop takes them on from there.
 proc stage::initial_state {vin0 start levels} {
     variable vcm
     variable input_cm
@@ -234,7 +268,7 @@ proc stage::initial_state {vin0 start levels} {
     lappend lines ".ic v(loadp)=$vcm v(loadn)=$vcm v(outp)=$vcm v(outn)=$vcm"
     lappend lines ".ic v(xstage.xrefbias.tmra)=\{vdd\} v(xstage.xrefbias.tmrb)=\{vdd\}"
     lappend lines ".ic v(xstage.xota.cmfb)=$vcm"
-    lappend lines ".nodeset v(xstage.vgp)=[volts [dict get $levels vgp]] v(xstage.vgn)=[volts [dict get $levels vgn]]"
+    lappend lines ".ic v(xstage.vgp)=[volts [dict get $levels vgp]] v(xstage.vgn)=[volts [dict get $levels vgn]]"
     return [join $lines \n]
 }
 

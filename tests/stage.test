@@ -76,28 +76,40 @@ test start-5 {a supply ramp starts the transient from 0 V everywhere} -body {
 test start-4 {an unknown start fails} -body {
     stage::initial_state 0.0 warm {vtop 0.54 vgp 0.31 vgn 0.63}
 } -returnCodes error -match glob -result {*unknown start*}
-test start-7 {the bias-loop gates are a nodeset, each at its own level, so the loops stay closed} -body {
+test start-7 {the bias-loop gates start at their own levels, and nothing is a nodeset} -body {
     set lines [split [stage::initial_state 0.2 steady {vtop 0.54 vgp 0.31 vgn 0.63}] \n]
-    list [lindex $lines end] [llength [lsearch -all $lines {.ic*vgp*}]]
-} -result {{.nodeset v(xstage.vgp)=0.31 v(xstage.vgn)=0.63} 0}
-test bias-1 {the three levels are read from their log lines} -body {
-    stage::bias_from_log "op done\nvtop_level 0.627276\nvgp_level 0.311835\nvgn_level 0.626616\n" 1.08
-} -result {vtop 0.627276 vgp 0.311835 vgn 0.626616}
-test bias-2 {the levels keep their names whatever the order of the lines} -body {
-    stage::bias_from_log "vgn_level 0.2\nvgp_level 0.7\nvtop_level 0.5\n" 1.08
-} -result {vtop 0.5 vgp 0.7 vgn 0.2}
-test bias-3 {a log without a level fails} -body {
-    stage::bias_from_log "op done\nvtop_level 0.627276\nvgp_level 0.31\n" 1.08
-} -returnCodes error -match glob -result {*no vgn_level*}
-test bias-4 {a garbled level fails} -body {
-    stage::bias_from_log "vtop_level 0.6\nvgp_level nan\nvgn_level 0.6\n" 1.08
+    list [lindex $lines end] [llength [lsearch -all $lines {.nodeset*}]]
+} -result {{.ic v(xstage.vgp)=0.31 v(xstage.vgn)=0.63} 0}
+test bias-1 {the top-plate level is read from its log line} -body {
+    stage::top_from_log "op done\nvtop_level 0.627276\n" 1.08
+} -result 0.627276
+test bias-2 {a log without the top-plate level fails} -body {
+    stage::top_from_log "op done\nvgp_level 0.31\n" 1.08
+} -returnCodes error -match glob -result {*no vtop_level*}
+test bias-3 {a garbled top-plate level fails} -body {
+    stage::top_from_log "vtop_level nan\n" 1.08
 } -returnCodes error -match glob -result {*not a number*}
-test bias-5 {a level outside the supply fails} -body {
-    stage::bias_from_log "vtop_level 1.5\nvgp_level 0.3\nvgn_level 0.6\n" 1.08
-} -returnCodes error -match glob -result {*outside the supply*}
-test bias-6 {a level at ground fails} -body {
-    stage::bias_from_log "vtop_level 0.6\nvgp_level 0.3\nvgn_level 0\n" 1.08
-} -returnCodes error -match glob -result {*vgn at 0 V*}
+test bias-4 {a top-plate level outside the supply fails, and so does one at ground} -body {
+    list [catch {stage::top_from_log "vtop_level 1.5\n" 1.08} one] $one [catch {stage::top_from_log "vtop_level 0\n" 1.08} two] $two
+} -result {1 {bias levels: vtop at 1.5 V lies outside the supply} 1 {bias levels: vtop at 0 V lies outside the supply}}
+test bias-5 {the gate level is where the current falls through zero, interpolated} -body {
+    format %.4f [stage::crossing vgp {0.0 0.1 0.2 0.3 0.4} {2e-6 1.5e-6 1e-6 -1e-6 -2e-6}]
+} -result 0.2500
+test bias-6 {a crossing off the middle of its step lands where the line puts it} -body {
+    format %.4f [stage::crossing vgn {0.5 0.6 0.7} {3e-7 1e-7 -3e-7}]
+} -result 0.6250
+test bias-7 {a current that rises through zero is an unstable state and fails} -body {
+    stage::crossing vgp {0.0 0.1 0.2} {-1e-6 -1e-7 1e-6}
+} -returnCodes error -match glob -result {*unstable*}
+test bias-8 {two stable crossings and the unstable one between them fail} -body {
+    stage::crossing vgp {0.0 0.1 0.2 0.3 0.4 0.5} {1e-6 -1e-6 -1e-6 1e-6 1e-6 -1e-6}
+} -returnCodes error -match glob -result {*unstable*}
+test bias-9 {a sweep without a crossing fails} -body {
+    stage::crossing vgp {0.0 0.1 0.2} {1e-6 5e-7 1e-7}
+} -returnCodes error -match glob -result {*0 times*}
+test bias-10 {a garbled or short sweep fails} -body {
+    list [catch {stage::crossing vgp {0.0 0.1} {1e-6 nan}} one] $one [catch {stage::crossing vgp {0.0 0.1 0.2} {1e-6 -1e-6}} two] $two
+} -result {1 {vgp: not a number: 'nan'} 1 {vgp: 3 inputs against 2 results}}
 test solver-1 {decks run on KLU unless the default solver is asked for} -body {
     set ::env(SIGNOFF_HEADER) [info script]
     set ::env(SIGNOFF_NETLIST) [info script]
