@@ -3,6 +3,9 @@
 * Nodes that only hold charge get 100 Mohm to the level they are charged to;
 * that leaves the loop untouched above about 100 kHz.
 .param vcm=0.56 vrefp=0.96 vrefm=0.16 phase=2 code=3 boost=0.8 vgp_level=0.35 vgn_level=0.55
+* A 1 Tohm shunt on every node lets Newton settle the held phase at ss_cold. Its
+* conductance lies far below that of every hold.
+.option rshunt=1e12
 
 * supplies, references and bias
 Vdda vdda 0 {vdd}

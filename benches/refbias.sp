@@ -3,7 +3,7 @@
 * supplies and bias, vdda ramped over the first microsecond
 VDDA vdda 0 dc {vdd} pwl(0 0 1u {vdd})
 XMDIODE ibias ibias vdda vdda sg13_lv_pmos w=4u l=1u
-IBIAS ibias 0 dc 20u
+IBIAS ibias 0 dc 20u pwl(0 0 1u 20u)
 RBIAS ibias 0 1meg
 
 * references through their source impedance
@@ -71,8 +71,63 @@ XCN9 platen 0 cap_cmim w=6.27u l=6.27u
 
 .option method=gear reltol=1e-4
 
+* gates at DC
+* Newton finds no operating point with the loops closed at ss_cold, so each gate
+* is held through an inductor, a short at DC only, at the level where its
+* amplifier's output current crosses zero; the search below finds both levels.
+.param vgp_level=0.35 vgn_level=0.55
+VLEVELP levelp 0 {vgp_level}
+LLEVELP levelp vgp 1e12
+VLEVELN leveln 0 {vgn_level}
+LLEVELN leveln vgn 1e12
+
 .control
 set num_threads=1
+
+* gate levels by bisection, then a linear step between the two closest points
+set lowp = 0.1
+set highp = 0.8
+set lown = 0.2
+set highn = 0.9
+set currentlowp = 1
+set currenthighp = -1
+set currentlown = 1
+set currenthighn = -1
+repeat 8
+  let middle = ($lowp + $highp)/2
+  set middlep = "$&middle"
+  let middle = ($lown + $highn)/2
+  set middlen = "$&middle"
+  alterparam vgp_level = $middlep
+  alterparam vgn_level = $middlen
+  reset
+  op
+  let charging = i(vlevelp)
+  set value = "$&charging"
+  if charging > 0
+    set lowp = $middlep
+    set currentlowp = $value
+  else
+    set highp = $middlep
+    set currenthighp = $value
+  end
+  let charging = i(vleveln)
+  set value = "$&charging"
+  if charging > 0
+    set lown = $middlen
+    set currentlown = $value
+  else
+    set highn = $middlen
+    set currenthighn = $value
+  end
+end
+let level = $lowp + ($highp - $lowp)*$currentlowp/($currentlowp - $currenthighp)
+set levelp = "$&level"
+let level = $lown + ($highn - $lown)*$currentlown/($currentlown - $currenthighn)
+set leveln = "$&level"
+alterparam vgp_level = $levelp
+alterparam vgn_level = $leveln
+reset
 
 * loop gain with the gate switches closed, one loop at a time
 alter vbrkp acmag = 1
@@ -100,7 +155,9 @@ let fu = fu_n/1e6
 set fu_n = "$&fu"
 
 * start-up: S at the end of every phi2 after the ramp
-tran 50p 4.51u 0 1n
+* The transient starts from 0 V on every node (uic), the exact state before the
+* ramp, and the bias sink ramps with vdda.
+tran 50p 4.51u 0 1n uic
 let s = v(outp1) - v(outn1)
 let ds = v(vrefp) - v(vrefm)
 let k = 20
