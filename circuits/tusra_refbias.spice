@@ -22,14 +22,17 @@ XMP1 dp1 lp1 tailp vssa sg13_lv_nmos w=8u l=2u ng=2
 XMP2 dp2 lp2 tailp vssa sg13_lv_nmos w=8u l=2u ng=2
 XMLP1 dp1 dp1 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
 XMLP2 dp2 dp2 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
-XMOP1 op1 dp1 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
-XMOP1C drivep pcas op1 vdda sg13_lv_pmos w=4u l=1u
-XMOP2 op2 dp2 vdda vdda sg13_lv_pmos w=16u l=4u ng=2
-XMOP2C mp pcas op2 vdda sg13_lv_pmos w=4u l=1u
-XMOP3 op3 mp vssa vssa sg13_lv_nmos w=2u l=4u
-XMOP3C mp ncas op3 vssa sg13_lv_nmos w=2u l=1u
-XMOP4 op4 mp vssa vssa sg13_lv_nmos w=2u l=4u
-XMOP4C drivep ncas op4 vssa sg13_lv_nmos w=2u l=1u
+* Output mirrors at 1 : 2, so that the loop, which integrates only while the
+* replica tracks, still settles a gate level within a few conversions. At 1 : 4
+* the loop kept 38 deg at tt, through the followers' and the mirror's poles.
+XMOP1 op1 dp1 vdda vdda sg13_lv_pmos w=32u l=4u ng=4
+XMOP1C drivep pcas op1 vdda sg13_lv_pmos w=8u l=1u
+XMOP2 op2 dp2 vdda vdda sg13_lv_pmos w=32u l=4u ng=4
+XMOP2C mp pcas op2 vdda sg13_lv_pmos w=8u l=1u
+XMOP3 op3 mp vssa vssa sg13_lv_nmos w=4u l=4u
+XMOP3C mp ncas op3 vssa sg13_lv_nmos w=4u l=1u
+XMOP4 op4 mp vssa vssa sg13_lv_nmos w=4u l=4u
+XMOP4C drivep ncas op4 vssa sg13_lv_nmos w=4u l=1u
 XCP vgp vssa cap_cmim w=44.7u l=44.7u
 
 * P output steering
@@ -59,14 +62,15 @@ XMN1 dn1 vrefm tailn vdda sg13_lv_pmos w=8u l=2u ng=2
 XMN2 dn2 sensen tailn vdda sg13_lv_pmos w=8u l=2u ng=2
 XMLN1 dn1 dn1 vssa vssa sg13_lv_nmos w=2u l=4u
 XMLN2 dn2 dn2 vssa vssa sg13_lv_nmos w=2u l=4u
-XMON1 on1 dn1 vssa vssa sg13_lv_nmos w=2u l=4u
-XMON1C driven ncas on1 vssa sg13_lv_nmos w=2u l=1u
-XMON2 on2 dn2 vssa vssa sg13_lv_nmos w=2u l=4u
-XMON2C mn ncas on2 vssa sg13_lv_nmos w=2u l=1u
-XMON3 on3 mn vdda vdda sg13_lv_pmos w=4u l=4u
-XMON3C mn pcas on3 vdda sg13_lv_pmos w=4u l=1u
-XMON4 on4 mn vdda vdda sg13_lv_pmos w=4u l=4u
-XMON4C driven pcas on4 vdda sg13_lv_pmos w=4u l=1u
+* output mirrors at 1 : 4, which leaves this loop 73 deg at tt
+XMON1 on1 dn1 vssa vssa sg13_lv_nmos w=8u l=4u ng=2
+XMON1C driven ncas on1 vssa sg13_lv_nmos w=8u l=1u ng=2
+XMON2 on2 dn2 vssa vssa sg13_lv_nmos w=8u l=4u ng=2
+XMON2C mn ncas on2 vssa sg13_lv_nmos w=8u l=1u ng=2
+XMON3 on3 mn vdda vdda sg13_lv_pmos w=16u l=4u ng=2
+XMON3C mn pcas on3 vdda sg13_lv_pmos w=16u l=1u ng=2
+XMON4 on4 mn vdda vdda sg13_lv_pmos w=16u l=4u ng=2
+XMON4C driven pcas on4 vdda sg13_lv_pmos w=16u l=1u ng=2
 XCN vgn vssa cap_cmim w=44.7u l=44.7u
 
 * N output steering, as on the P side

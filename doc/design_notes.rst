@@ -234,3 +234,14 @@ Battery memory
 What the settling bench read as a drift over long charge transfers (settling references that disagree, above) was a memory of earlier codes in the followers' batteries. Each follower's gate switch resets its battery capacitor (1 pF from vx to the input device's gate) to vg while the cell tracks. The old 0.5/0.13 um transmission gates could not do that at vg of 0.3 to 0.63 V, where both of their devices work near threshold: at ss_cold vgn is 0.63 V, which leaves the NMOS 0.45 V of gate drive before its body effect, and the PMOS, with its n-well on vdda, hardly passes vgp of 0.31 to 0.44 V at all. On the follower bench, with a 20 mV kick given as tracking starts, the N gate was still 3.7 mV from its level 20 ns later at tt and 16.5 mV at ss_cold, and the P gate 0.23 and 2.5 mV. In the stage a code-centre input (0 V) then read 0.770 mV low after a +FS conversion and 1.148 mV high after a -FS conversion at tt, 0.24 % FS apart (``signoff sim`` at tt of the settling bench of commit 454131a, then with eight warm-up conversions, on the circuits of commit c7c54f2 and Magic's netlists).
 
 Fix. One device in each cell: the P follower's switch is a 2/0.13 um NMOS, and the N follower's an 8/0.13 um PMOS whose n-well sits on vg, so it has no body effect. The reset time constant is then about 2 to 2.6 ns at the slow corners, and each gate is within 9 uV of its quiet level 20 ns into tracking at every corner (``follower`` bench, rows follower_p_reset and follower_n_reset, 80 uV allowed; 0.010 / 0.15, 1.13 / 5.70, 1.06 / 8.71 and 0.008 / 0.017 uV P / N at tt, ss_cold, ss_hot and ff_hot). A bootstrapped NMOS would load the gate less, but its boost capacitor recharges from vg every cycle, about 10 fC a cell, which the bias loop's amplifier can supply only with an input offset that moves S. Each switch is now drawn beside its battery capacitor, so the gate is one short track: the wiring on the gate fell from about 40 fF to 15 fF, the followers gained 1.5 to 2.6 % of gain, and the N follower 5 to 10 dB of supply rejection, because the long gate link had also coupled vdda into the gate. With the new followers the same code-centre input reads +0.168 mV after +FS and -0.027 mV after -FS at tt, 0.024 % FS apart (settling bench at tt on commit 2377863, Magic's netlists), within the 0.05 % FS of the code_memory row.
+
+Reference bias loop: one stable state, integration in tracking only
+--------------------------------------------------------------------
+
+The third design review (K7) read a second stable state into the P bias loop at ss_cold and blamed the P amplifier's input range. Neither holds up when measured. We opened each loop at its gate, swept the gate from 0 V to vdd with the replicas tracking, and read the amplifier's output current. At every corner (ss at 1.08 V, tt at 1.2 V and ff at 1.32 V, each at -40, 27 and 85 C) the current falls through zero exactly once, from +2.4 to +3.4 uA at 0 V to -2.6 to -3.8 uA at vdd. The P crossing lies at vgp = 0.31 V at ss_cold, 0.34 V at ss_hot, 0.37 V at tt and 0.44 V at ff_hot, and the N crossing at vgn = 0.63, 0.56, 0.54 and 0.46 V. The drawn followers give the same curve at ss_cold. The P amplifier stays inside its input range too: its source followers drop only 0.39 V and the pair 0.33 V, so at ss_cold the tail sits at 0.23 V, and the transconductance at vrefp is within 3 % of its plateau at every corner.
+
+Cause. Newton is what fails, not the circuit. With both gates held by sources the held-phase fixture converges at ss_cold. With either loop closed, plain iteration, gmin stepping and source stepping all fail, even with an ideal transconductor of gain about 500 in place of the amplifier, and only with the drawn P follower. Success then comes and goes with changes as small as an extra gate load on vgp. The transient start that ngspice falls back to ended with the replica's gate 0.8 V away from vgp across its 100 Mohm hold. That is not a DC state, and it is what looked like a second stable state.
+
+Fix. The bias loops integrate only while the replicas track. Each amplifier's output is steered by phi1, to the gate in tracking and otherwise to a park node that a 2.5 uA unity-gain buffer holds at the gate, so the output cascodes stay in saturation. The stage decks state no .nodeset. They open both loops at their gates on the replicas and tusra_refbias alone, sweep each gate over the supply, and fail unless the output current changes sign exactly once, from charging to discharging. The gates start at that crossing (.ic) and the loop is free from there. The held-phase fixture holds each gate at DC through a 1e12 H inductor, open from 0.1 Hz up, at the level where a DC sweep of that gate in phase 1 crosses zero, and in phase 2 the gates hold that level as they do on the chip. A 1 Tohm shunt on every node settles phase 2 of code 2 at ss_cold. With the first version (1 : 1 output mirrors) stability converged at all four corners, with a worst margin of 59.9, 71.6, 63.0 and 59.2 deg (tt, ss_cold, ss_hot, ff_hot), a common-mode gain of 50.8, 51.2, 46.8 and 46.9 dB, and 80 to 88 deg in the bias loops themselves. In charge transfer vgp used to move by +0.03 to +0.15 mV and vgn by -0.04 to +0.12 mV over four conversions, and with the steering by at most 0.011 and 0.017 mV.
+
+Slow warm-up. Integrating half the time halved the loops' bandwidth (0.75 and 0.53 MHz at tt for P and N, 1 : 1 mirrors), and the stage then took more than twelve alternating warm-up conversions for its held residue to repeat within 0.01 % FS: at tt the +FS residue still moved by 0.26 mV between the tenth and twelfth conversion (settling bench at tt on commit 4cd232c with the steered loops merged in). The gates start at the DC crossing, and the loop still has to carry the charge that the main followers' gates hand to vg at each start of tracking, which it can only do with a standing error. The output mirrors now run at 1 : 2 (P) and 1 : 4 (N). At 1 : 4 the P loop kept only 38 deg at tt (stability bench), through the source followers' and the mirror's poles, while the N loop kept 73 deg.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. The third round (K1 to K11) reviewed the drawn stage; the rows here are those it found blocking (K1, K2, K6, K7), and K3 to K5 and K8 to K11 stay open for a later round. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - G1
      - The whole stage had no DC operating point (at tt ngspice went on from a transient one, whose end state depends on the solver; at ss_cold it stopped), so every transient figure started from an arbitrary state.
      - high
-     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors at their input or vtop plus vddd, the next stage's capacitors, the CMFB's sensing line at vcm), the followers' bias-loop gates start from their level on the replicas alone (.nodeset, so that the loop stays closed; without it the stage had no operating point at ss_cold), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. Every transient bench warms up on a full-scale residue (eleven conversions, fourteen in transfer) and fails unless the held residue repeats within 0.01 % FS before it counts.
+     - Every node that only holds charge in tracking gets its steady level stated in the deck (boost capacitors at their input or vtop plus vddd, the next stage's capacitors, the CMFB's sensing line at vcm), the followers' bias-loop gates start from their level on the replicas alone (K7), stage transients use KLU, and a bench whose log shows a transient operating point fails. A deck whose supplies ramp from zero starts at 0 V everywhere. Every transient bench warms up on alternating full-scale residues (twelve conversions, fourteen in transfer, six more after a change of the input common mode) and fails unless the held residue repeats within 0.01 % FS against the conversion of the same code before it counts.
      - ``spice::check_log`` and ``warmup_cycles`` in ``transfer``, ``settling``, ``gain``, ``psrr`` and ``startup`` at every corner they run; ``make solvers`` (KLU against the default solver at tt, 0.0015 mV apart on the circuits of commit 5609660).
    * - G2
      - The switched-capacitor CMFB drove about 2.4 pF of load gates from about 130 fF of sensing; held in charge transfer its loop gain peaked at -3 dB, and the output common mode took tens of cycles to settle.
@@ -96,17 +96,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A clock cycle cost 39 to 55 CPU-s and psrr could not run in CI.
      - high
      - KLU once the operating point converges, reltol 1e-3 and 1 ns steps where the figure allows it, gain on 100 ns cycles. A cycle costs 10 to 15 CPU-s at reltol 1e-3 and 27 to 31 CPU-s at 1e-4 at tt; the comparator and clock generator were not made leaner.
-     - doc/cpu_budget.rst. With the drawn cells extracted and the warm-ups of G1 the whole sign-off no longer fits in CI: settling, gain, start-up, their input common-mode variants and psrr run at every corner in ``make sweep`` (sweeps/tusra.toml), outside CI, and their rows stay in signoff/pending with that run's figures.
+     - doc/cpu_budget.rst; K1 brings every row but psrr back into CI.
    * - G6
      - The settling reference (a 525 ns charge transfer) moved by about 0.8 mV over its long phase, so it was not the stage's own settled value.
      - medium
      - References at two and four times the charge-transfer time, which must agree within 0.005 % FS, or the bench fails.
-     - ``settling`` prints ``reference_difference_pct``; it fails at tt (0.019 % FS) and ff_hot (0.015) on the circuits of commit 5609660, and at every corner with the drawn cells (0.043 to 0.264 % FS, commit c5bcac2), where the residue's magnitude falls about linearly with the charge-transfer time. The cause is open (design notes).
+     - ``settling`` prints ``reference_difference_pct`` for each of its three blocks at every corner. The drift that the drawn cells showed (0.043 to 0.264 % FS, commit c5bcac2) was the battery memory of K2.
    * - G7
      - The gain bench's slopes came from two inputs 20 mV apart.
      - medium
-     - A least-squares slope over five inputs spanning +-40 mV around each code centre, after the warm-up (``measure::gain_error_pct`` with groups of five, tests gain-6 to gain-11).
-     - ``gain`` at every corner in ``make sweep``; the comparison with 1/(A0 x beta) is in the design notes (feedback factor of the drawn cells).
+     - A least-squares slope over inputs spanning +-40 mV around each code centre, after the warm-up (``measure::gain_error_pct``, tests gain-6 to gain-11); three inputs a code since K1.
+     - ``gain`` at every corner; the comparison with 1/(A0 x beta) is in the design notes (feedback factor of the drawn cells).
    * - G8
      - The P follower's vdda rejection rested on a tuned resistor.
      - medium
@@ -152,3 +152,23 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - high
      - A stronger damping zero on the shunt node (design notes).
      - ``follower_p_loop`` in signoff/tusra_follower_p.toml at every corner, extracted.
+   * - K1
+     - CI judged none of settling, static gain, supply rejection or start-up, because with every row in CI the settings of the time cost about 1,475 CPU-minutes. Waste: follower and cmfb_step ran without a largest step (50 and 20 ps), each loop-gain code solved the held loop three times, transfer repeated fourteen warm-up conversions in five transients, the ladder fault reran forty threshold runs, gear at reltol 1e-4 where trap costs a quarter less, and Magic's every finger a device.
+     - high
+     - Every row's bench in signoff/tusra.toml at every corner its rows name. The drawn cells are simulated from merged extracted netlists (``scripts/merge_fingers.tcl``: parallel fingers as m copies, every capacitance and junction area kept), which cut a stage conversion by 43 to 49 %. Stage decks at reltol 1e-4 run trap with 1 ns steps; transfer bisects its six edges in the same transient as its code centres (pauses that set each next input); loop gain solves the held loop twice a code and runs at tt, where its rows are judged; follower and cmfb_step have a 1 ns largest step; gain runs three inputs a code on 75 ns cycles; the ladder fault is caught by a ladder bench of its own (row ladder_taps). psrr stays outside CI (make psrr) until its model record exists.
+     - doc/cpu_budget.rst from the full CI run, with the wall time; signoff/pending holds no row but supply_rejection for its cost.
+   * - K2
+     - The followers' gate switches (0.5/0.13 um transmission gates) reset the batteries with a time constant of about 150 ns at ss_cold against 25 ns of tracking, so a code-centre residue depended on the code before it by about 2 mV at tt and 2 to 4 mV at ss_cold.
+     - high
+     - One device a cell: a 2/0.13 um NMOS in the P follower and an 8/0.13 um PMOS with its n-well on vg in the N follower, drawn beside the battery capacitor (design notes, battery memory). The bias loops steer their output currents to buffered park nodes while the replicas are not tracking, so vgp and vgn hold through charge transfer. Every warm-up alternates the full-scale codes, and settling compares fast and reference conversions that each follow a conversion of the other code.
+     - ``follower`` (rows follower_p_reset and follower_n_reset, each gate within 80 uV of its level 20 ns into tracking); ``settling`` (row code_memory: a 0 V input after +FS and after -FS, within 0.05 % FS) at every corner; ``measure::warmup_cycles`` with a stride of two (tests warmup-5, warmup-6).
+   * - K6
+     - A clipped or compressed residue passed function_corners, a lone maximum; stability skipped a differential loop whose gain never reached 0 dB.
+     - medium
+     - A project row with a minimum on the same figure, and ``measure::loop_margins``, which fails such a loop.
+     - ``transfer`` at every corner (row residue_floor, at least 300 mV); tests loops-1 to loops-5.
+   * - K7
+     - The P bias loop's second stable state at ss_cold was hidden by the start-up clamp and the decks' .nodeset, and the held-phase fixture found no operating point there.
+     - medium
+     - The stage decks sweep each bias loop opened at its gate, fail unless the amplifier's output current crosses zero exactly once and from charging to discharging, and start the gates at that level; no deck carries a .nodeset. The held-phase fixture finds the same levels by bisection in phase 1 and holds the gates there at DC only.
+     - ``stage::bias_levels`` in every stage transient at every corner (tests of ``stage::crossing``); ``stability`` and row cm_loop_gain at ss_cold.
