@@ -244,4 +244,4 @@ Cause. Newton is what fails, not the circuit. With both gates held by sources th
 
 Fix. The bias loops integrate only while the replicas track. Each amplifier's output is steered by phi1, to the gate in tracking and otherwise to a park node that a 2.5 uA unity-gain buffer holds at the gate, so the output cascodes stay in saturation. The stage decks state no .nodeset. They open both loops at their gates on the replicas and tusra_refbias alone, sweep each gate over the supply, and fail unless the output current changes sign exactly once, from charging to discharging. The gates start at that crossing (.ic) and the loop is free from there. The held-phase fixture holds each gate at DC through a 1e12 H inductor, open from 0.1 Hz up, at the level where a DC sweep of that gate in phase 1 crosses zero, and in phase 2 the gates hold that level as they do on the chip. A 1 Tohm shunt on every node settles phase 2 of code 2 at ss_cold. With the first version (1 : 1 output mirrors) stability converged at all four corners, with a worst margin of 59.9, 71.6, 63.0 and 59.2 deg (tt, ss_cold, ss_hot, ff_hot), a common-mode gain of 50.8, 51.2, 46.8 and 46.9 dB, and 80 to 88 deg in the bias loops themselves. In charge transfer vgp used to move by +0.03 to +0.15 mV and vgn by -0.04 to +0.12 mV over four conversions, and with the steering by at most 0.011 and 0.017 mV.
 
-Slow warm-up. Integrating half the time halved the loops' bandwidth (0.75 and 0.53 MHz at tt for P and N, 1 : 1 mirrors), and the stage then took more than twelve alternating warm-up conversions for its held residue to repeat within 0.01 % FS: at tt the +FS residue still moved by 0.26 mV between the tenth and twelfth conversion (settling bench at tt on commit 4cd232c with the steered loops merged in). The gates start at the DC crossing, and the loop still has to carry the charge that the main followers' gates hand to vg at each start of tracking, which it can only do with a standing error. The output mirrors now run at 1 : 2 (P) and 1 : 4 (N). At 1 : 4 the P loop kept only 38 deg at tt (stability bench), through the source followers' and the mirror's poles, while the N loop kept 73 deg.
+Slow warm-up. Integrating half the time halved the loops' bandwidth (0.75 and 0.53 MHz at tt for P and N, 1 : 1 mirrors), and the stage then took more than twelve alternating warm-up conversions for its held residue to repeat within 0.01 % FS: at tt the +FS residue still moved by 0.26 mV between the tenth and twelfth conversion (settling bench at tt on commit 07d607b). The gates start at the DC crossing, and the loop still has to carry the charge that the main followers' gates hand to vg at each start of tracking, which it can only do with a standing error. The output mirrors now run at 1 : 2 (P) and 1 : 4 (N). At 1 : 4 the P loop kept only 38 deg at tt (stability bench), through the source followers' and the mirror's poles, while the N loop kept 73 deg.
