@@ -8,9 +8,9 @@ alterparam phase = 1
 reset
 dc vlevelp 0.1 0.8 0.005
 meas dc crossp when i(vlevelp)=0
+set levelp = "$&crossp"
 dc vleveln 0.2 0.9 0.005
 meas dc crossn when i(vleveln)=0
-set levelp = "$&crossp"
 set leveln = "$&crossn"
 alterparam vgp_level = $levelp
 alterparam vgn_level = $leveln

@@ -2,11 +2,10 @@
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 source [file join [file dirname [info script]] .. scripts spice.tcl]
 
-# +-256 mV in nine steps of the bisection, 1 mV at the end. The ladder slip of the
-# planted fault moves two thresholds by about 120 mV, and a search of +-64 mV ended
-# at its edge in all ten samples, the same figure in each.
-set steps 9
-set window 0.256
+# +-64 mV in seven steps of the bisection, 1 mV at the end; a threshold that ends at
+# the edge of the search fails the bench
+set steps 7
+set window 0.064
 set vcm 0.56
 set half_supply [expr {$::env(SIGNOFF_VDIG) / 2.0}]
 

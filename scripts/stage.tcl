@@ -398,6 +398,55 @@ proc stage::results {log vins} {
     return $rows
 }
 
+# the gain bench's inputs: three over +-40 mV of each code centre named
+proc stage::gain_inputs {centres} {
+    measure::numbers "gain centres" $centres
+    set vins {}
+    foreach centre $centres {
+        foreach step {-0.04 0.0 0.04} { lappend vins [expr {$centre + $step}] }
+    }
+    return $vins
+}
+
+# Worst gain error in % from conversions {vin residue code} in groups of three, each
+# group one code centre's inputs; a group whose inputs fell in two codes fails.
+proc stage::gain_error_pct {rows} {
+    if {![llength $rows] || [llength $rows] % 3} { error "gain: [llength $rows] conversions do not make groups of three" }
+    set vins {}
+    set residues {}
+    for {set start 0} {$start < [llength $rows]} {incr start 3} {
+        set code [lindex $rows $start 2]
+        foreach row [lrange $rows $start [expr {$start + 2}]] {
+            lassign $row vin residue chosen
+            if {$chosen != $code} { error "gain: inputs [lindex $rows $start 0] and $vin fell in codes $code and $chosen" }
+            lappend vins $vin
+            lappend residues $residue
+        }
+    }
+    return [measure::gain_error_pct $vins $residues 3]
+}
+
+# Settling figures from six full-scale steps from the row first on, each +FS then -FS:
+# fast, then with twice and four times the charge-transfer time. The figure
+# error_pct is left out where the references are more than 0.005 % FS apart.
+proc stage::settling_figures {rows first} {
+    set values {}
+    foreach row [lrange $rows $first [expr {$first + 5}]] { lappend values [lindex $row 1] }
+    if {[llength $values] != 6} { error "settling: [llength $values] of 6 steps" }
+    lassign $values fast_plus fast_minus double_plus double_minus quadruple_plus quadruple_minus
+    foreach value [list $quadruple_plus [expr {-$quadruple_minus}]] {
+        if {$value < 0.3} { error "settling: settled residue $value V is not a full-scale step of its sign" }
+    }
+    set apart [measure::reference_difference_pct [list $double_plus $double_minus] [list $quadruple_plus $quadruple_minus]]
+    set figures [list reference_difference_pct [format %.5f $apart]]
+    if {$apart > 0.005} {
+        puts [format "references %.5f %% FS apart, more than 0.005, so no settling figure" $apart]
+        return $figures
+    }
+    lappend figures error_pct [format %.5f [measure::settling_error_pct [list $fast_plus $fast_minus] [list $quadruple_plus $quadruple_minus]]]
+    return $figures
+}
+
 # average power of all supplies and references, in mW
 proc stage::power_mw {log} {
     array set volts [list vdda $::env(SIGNOFF_VDD) vddd $::env(SIGNOFF_VDIG) vrefp $::stage::vrefp vrefm $::stage::vrefm vcm $::stage::vcm]

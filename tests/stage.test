@@ -217,4 +217,30 @@ test levels-6 {the deck saves every vector the probes read, once each} -body {
     stage::probe_nodes
 } -result {v(xstage.vxp) v(xstage.vxn) v(xstage.xota.xcore_tail) v(xstage.vtop) v(xstage.refup_p) v(xstage.refdn_p) v(xstage.refup_n) v(xstage.refdn_n) v(outp) v(outn)}
 
+test gain-1 {three inputs a centre, and an error of either sign in the worse code} -body {
+    set rows {}
+    foreach vin [stage::gain_inputs {-0.3 0.3}] code {0 0 0 6 6 6} {
+        set slope [expr {$code ? 3.98 : 4.0}]
+        lappend rows [list $vin [expr {$slope * $vin - ($code - 3) * 0.4}] $code]
+    }
+    list [lmap value [stage::gain_inputs {0.1}] {format %.2f $value}] [format %.3f [stage::gain_error_pct $rows]]
+} -result {{0.06 0.10 0.14} 0.500}
+test gain-2 {a group split over two codes, or a short group, fails} -body {
+    list [catch {stage::gain_error_pct {{0.26 -0.16 6} {0.3 0.0 6} {0.34 0.16 5}}}] \
+        [catch {stage::gain_error_pct {{0.26 -0.16 6} {0.3 0.0 6}}}]
+} -result {1 1}
+test settling-1 {references that agree give the error of the worse fast step} -body {
+    set rows {{0.3975 0.3880 6} {-0.3975 -0.3876 0} {0.3975 0.3884 6} {-0.3975 -0.3881 0} {0.3975 0.38841 6} {-0.3975 -0.38812 0}}
+    stage::settling_figures $rows 0
+} -result {reference_difference_pct 0.00250 error_pct 0.06500}
+test settling-2 {references apart by more than 0.005 % FS give no error figure} -body {
+    set rows {{0 0 0} {0.3975 0.3880 6} {-0.3975 -0.3876 0} {0.3975 0.3884 6} {-0.3975 -0.3881 0} {0.3975 0.3880 6} {-0.3975 -0.38812 0}}
+    stage::settling_figures $rows 1
+} -output "references 0.05000 % FS apart, more than 0.005, so no settling figure\n" -result {reference_difference_pct 0.05000}
+test settling-3 {a step that did not reach full scale, or a missing step, fails} -body {
+    list [catch {stage::settling_figures {{0 0.388 6} {0 -0.388 0} {0 0.388 6} {0 -0.388 0} {0 0.1 6} {0 -0.388 0}} 0}] \
+        [catch {stage::settling_figures {{0 0.388 6} {0 -0.388 0} {0 0.388 6} {0 -0.388 0} {0 0.388 6}} 0}] \
+        [catch {stage::settling_figures {{0 0.388 6} {0 -0.388 0} {0 0.388 6} {0 -0.388 0} {0 0.388 6} {0 0.388 6}} 0}]
+} -result {1 1 1}
+
 cleanupTests
