@@ -11,7 +11,7 @@ alterparam code = 6
 reset
 alter @vinp[acmag] = 1
 noise v(outp,outn) vinp dec 20 100k 10g
-setplot noise2
+* the integrated noise is the current plot after the analysis
 echo "noise output_rms $&onoise_total"
 .endc
 .end

@@ -61,17 +61,16 @@ Two commands set everything up and run it, from a clone with the kit under `$PDK
 
 | Command | What it does |
 |---|---|
-| `make signoff` | draws the core (`make layout`), then signs off the three drawn cells (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`: DRC, LVS, extraction, each cell's loop and, for the OTA, a planted layout fault) and the stage (`signoff/tusra.toml`, CI's benches at every corner) |
+| `make signoff` | draws the core (`make layout`: the GDS, Magic's extraction and the merged netlists), then signs off the three drawn cells (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`: DRC, LVS, extraction, each cell's loop and, for the OTA, a planted layout fault) and the stage (`signoff/tusra.toml`: every row of the limits at every corner it names, and the planted ladder fault) |
 | `make test` | the tests of the measurement scripts (tcltest) |
 
 `signoff` is a tool this project needs; it is installed on the design machines and in CI and is not part of this repository, and so are Magic and netgen, which it runs for LVS and extraction. The drawing script needs KLayout's Python module (`$PYTHON_EXE`, or `python3` with the `klayout` package). Each of the four sign-off runs ends with its own verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, each with its reason; CI prints that list. While designing, `make sim BENCH=transfer CORNER=tt` runs one bench at one corner.
 
-CI (`.ci/run`) installs Tcl and tcllib, and KLayout's Python module, where they are missing, runs `make test` and then `make signoff`, and prints the pending list and its wall time. Three sets of runs are too long for it and are make targets whose results are recorded here and in `signoff/pending`, failures too:
+CI (`.ci/run`) installs Tcl and tcllib, and KLayout's Python module, where they are missing, runs `make test` and then `make signoff`, and prints the pending list and its wall time. Two sets of runs are too long for it and are make targets whose results are recorded here and in `signoff/pending`, failures too:
 
 | Command | What it runs | Cost |
 |---|---|---|
-| `make sweep` | the full sign-off, `sweeps/tusra.toml`: CI's benches, and settling, static gain, start-up, their input common-mode variants and supply rejection at every corner | each stage transient takes 15 to 60 CPU-minutes with the drawn cells extracted, and supply rejection about six CPU-hours |
-| `make psrr` | supply rejection alone, ten samples at tt | about six CPU-hours |
+| `make psrr` | supply rejection, ten samples at tt on Magic's own extraction of the drawn cells (`sweeps/tusra.toml`) | about six CPU-hours |
 | `make crossings` | each block's shortest bench once at the crossings beyond the four corners (`sweeps/crossings.toml`) | about an hour on one core |
 
 ## Layout of the repository
@@ -81,9 +80,9 @@ CI (`.ci/run`) installs Tcl and tcllib, and KLayout's Python module, where they 
 | circuits/ | one block a file, hand-written SPICE subcircuits; tusra_stage holds the instances |
 | layout/ | draw_core.py, which draws the OTA and both followers from the kit's PCells (the GDS is built, never committed) |
 | benches/ | ngspice decks and Tcl command benches, one for each row of the limits, and block benches |
-| scripts/ | measurement and stimulus procedures in Tcl |
+| scripts/ | measurement and stimulus procedures in Tcl, and the merge of the extracted fingers |
 | signoff/ | the configuration, the locked limits copied in, and the pending list |
-| sweeps/ | the configurations of the runs outside CI: the full sign-off and the crossings |
+| sweeps/ | the configurations of the runs outside CI: supply rejection and the crossings |
 | tests/ | tcltest files; tests/faults holds planted faults |
 | doc/ | design review, design notes, CPU budget, pictures of the drawn cells |
 
