@@ -36,19 +36,19 @@ XTPP vxp phi1_b vcm vdda sg13_lv_pmos w=4u l=0.13u
 XTNN vxn phi1 vcm vssa sg13_lv_nmos w=2u l=0.13u
 XTNP vxn phi1_b vcm vdda sg13_lv_pmos w=4u l=0.13u
 
-* 50 fC into each output 0.6 ns after phi2 rises in the 21st cycle, a step of about 50 mV
-Ikickp 0 outp pwl(0 0 1003n 0 1003.05n 100u 1003.5n 100u 1003.55n 0)
-Ikickn 0 outn pwl(0 0 1003n 0 1003.05n 100u 1003.5n 100u 1003.55n 0)
+* 50 fC into each output 0.6 ns after phi2 rises in the 61st cycle, a step of about 50 mV
+Ikickp 0 outp pwl(0 0 3003n 0 3003.05n 100u 3003.5n 100u 3003.55n 0)
+Ikickn 0 outn pwl(0 0 3003n 0 3003.05n 100u 3003.5n 100u 3003.55n 0)
 
 .control
 set num_threads=1
 save outp outn
-tran 20p 1.05u 0 1n
+tran 20p 3.05u 0 1n
 let outcm = 0.5*(outp + outn)
-meas tran earlier find outcm at=0.9235u
-meas tran before find outcm at=0.9735u
-meas tran after find outcm at=1.0235u
-meas tran peak max outcm from=1.003u to=1.01u
+meas tran earlier find outcm at=2.9235u
+meas tran before find outcm at=2.9735u
+meas tran after find outcm at=3.0235u
+meas tran peak max outcm from=3.003u to=3.01u
 let step_mv = (peak - before)*1000
 let error_mv = abs(after - before)*1000
 let offset_mv = (before - 0.56)*1000

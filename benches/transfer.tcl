@@ -7,9 +7,9 @@ source [file join [file dirname [info script]] .. scripts stage.tcl]
 stage::precision 1e-3 1e-9 gear
 
 set centres {-0.3 -0.2 -0.1 0.0 0.1 0.2 0.3}
-# While the output common mode settles, the held residue first repeats within
-# 0.01 % FS after three conversions at tt and nine at ff_hot.
-set warmup 14
+# While the output common mode and the bias loops settle, the held residue first repeats within
+# 0.01 % FS after nine to twelve conversions, and at ss_hot fourteen were not enough.
+set warmup 20
 set first_pass [concat [stage::warmup $warmup] $centres {-0.38 0.38}]
 
 # Solver comparison, outside sign-off: the code centres under both solvers, which

@@ -245,3 +245,14 @@ Cause. Newton is what fails, not the circuit. With both gates held by sources th
 Fix. The bias loops integrate only while the replicas track. Each amplifier's output is steered by phi1, to the gate in tracking and otherwise to a park node that a 2.5 uA unity-gain buffer holds at the gate, so the output cascodes stay in saturation. The stage decks state no .nodeset. They open both loops at their gates on the replicas and tusra_refbias alone, sweep each gate over the supply, and fail unless the output current changes sign exactly once, from charging to discharging. The gates start at that crossing (.ic) and the loop is free from there. The held-phase fixture holds each gate at DC through a 1e12 H inductor, open from 0.1 Hz up, at the level where a DC sweep of that gate in phase 1 crosses zero, and in phase 2 the gates hold that level as they do on the chip. A 1 Tohm shunt on every node settles phase 2 of code 2 at ss_cold. With the first version (1 : 1 output mirrors) stability converged at all four corners, with a worst margin of 59.9, 71.6, 63.0 and 59.2 deg (tt, ss_cold, ss_hot, ff_hot), a common-mode gain of 50.8, 51.2, 46.8 and 46.9 dB, and 80 to 88 deg in the bias loops themselves. In charge transfer vgp used to move by +0.03 to +0.15 mV and vgn by -0.04 to +0.12 mV over four conversions, and with the steering by at most 0.011 and 0.017 mV.
 
 Slow warm-up. Integrating half the time halved the loops' bandwidth (0.75 and 0.53 MHz at tt for P and N, 1 : 1 mirrors), and the stage then took more than twelve alternating warm-up conversions for its held residue to repeat within 0.01 % FS: at tt the +FS residue still moved by 0.26 mV between the tenth and twelfth conversion (settling bench at tt on commit 07d607b). The gates start at the DC crossing, and the loop still has to carry the charge that the main followers' gates hand to vg at each start of tracking, which it can only do with a standing error. The output mirrors now run at 1 : 2 (P) and 1 : 4 (N). At 1 : 4 the P loop kept only 38 deg at tt (stability bench), through the source followers' and the mirror's poles, while the N loop kept 73 deg.
+
+Code memory after the gate-switch fix
+-------------------------------------
+
+The code_memory row reads a 0 V input after a +FS and after a -FS conversion. With the new gate switches it meets its 0.05 % FS at tt and misses at ss_cold and ff_hot. Three attempts are recorded, each from the settling bench:
+
+1. Gate switches that reset the battery within tracking (battery memory, above). At tt the memory fell from 0.24 to 0.024 % FS (commit 2377863).
+2. Bias loops that integrate only while the replicas track, with output mirrors at 1 : 2 (P) and 1 : 4 (N), so that vgp and vgn hold through charge transfer: 0.025 % FS at tt (commit 07d607b, 1 : 1 mirrors), 0.105 % FS at ss_cold (+0.540 and -0.297 mV) and 0.058 % FS at ff_hot (+0.266 and -0.198 mV) on commit 268179e.
+3. Both bias loops' gate capacitors four times larger (about 12 pF), an experiment in a copy that was not adopted: 0.105 % FS at ss_cold, unchanged (+0.539 and -0.301 mV).
+
+The third attempt shows that what is left does not pass through vgp and vgn, which the main followers' gates disturb at each start of tracking. The likelier path is the next stage's load, which the OTA charges in each charge transfer from the residue it held before, so that an incomplete settling shows as a memory of the previous code. That fits the settling bench, whose references disagree at the same corners (the residue's magnitude still falls in a long charge transfer, design review third round, K8). The row stays open in signoff/pending until the output common mode's slow rise is traced.
