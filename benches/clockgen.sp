@@ -26,7 +26,7 @@ XC10 phi2e_b vssd cap_cmim w=11.5u l=11.5u
 
 .control
 set num_threads=1
-tran 5p 110n
+tran 5p 110n 0 5p
 
 * second cycle: clk falls at 55 ns
 let vlevel = mean(v(vddd))

@@ -106,7 +106,7 @@ while round < 7
   alter @Vinp[pwl] = [ $&plus ]
   alter @Vinn[pwl] = [ $&minus ]
 
-  tran 1n 350n
+  tran 1n 350n 0 1n
 
   let half = mean(v(vddd))/2
   let levels = 0*vector(6)
