@@ -59,20 +59,20 @@ proc stage::input_offsets {offsets} {
     set ::stage::input_cms $offsets
 }
 
+# one conversion's entry of a per-conversion list, the last one repeating; the default
+# where the list is empty
+proc stage::entry {values index default} {
+    if {![llength $values]} { return $default }
+    if {$index >= [llength $values]} { return [lindex $values end] }
+    return [lindex $values $index]
+}
+
 proc stage::offset_of {index} {
-    variable input_cm
-    variable input_cms
-    if {![llength $input_cms]} { return $input_cm }
-    if {$index >= [llength $input_cms]} { return [lindex $input_cms end] }
-    return [lindex $input_cms $index]
+    return [entry $::stage::input_cms $index $::stage::input_cm]
 }
 
 proc stage::period_of {index} {
-    variable periods
-    variable period
-    if {![llength $periods]} { return $period }
-    if {$index >= [llength $periods]} { return [lindex $periods end] }
-    return [lindex $periods $index]
+    return [entry $::stage::periods $index $::stage::period]
 }
 
 # clk falls at the start of each conversion
