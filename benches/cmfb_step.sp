@@ -43,7 +43,11 @@ Ikickn 0 outn pwl(0 0 3003n 0 3003.05n 100u 3003.5n 100u 3003.55n 0)
 .control
 set num_threads=1
 save outp outn
-tran 20p 3.05u 0 1n
+* From 0 V everywhere (uic), an exact state: the OTA alone finds no operating point
+* of its own at tt and ss_cold, and ngspice's transient fallback would leave nodes
+* unsettled. Sixty cycles, and a common mode that repeats within 0.01 % FS a cycle
+* before the step, make the warm-up.
+tran 20p 3.05u 0 1n uic
 let outcm = 0.5*(outp + outn)
 meas tran earlier find outcm at=2.9235u
 meas tran before find outcm at=2.9735u

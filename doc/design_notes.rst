@@ -74,7 +74,7 @@ A first version also moved both follower targets by 4/3 of the input common mode
 Warm-up before a conversion counts
 ----------------------------------
 
-Every transient bench of the stage runs warm-up conversions of a +0.3975 V input (a +0.39 V residue), eleven or fourteen of them (transfer), and counts nothing before the held residue repeats within 0.01 % FS (0.08 mV) between two consecutive conversions. It prints ``warmup_cycles``, the conversion after which the residue kept repeating to the end of the warm-up, and fails if the last two warm-up conversions differ by more. The start-up bench is its own warm-up and prints the same figure over its 56 conversions.
+Every transient bench of the stage runs warm-up conversions that alternate the +0.3975 and -0.3975 V inputs (+-0.39 V residues), fourteen of them (twenty in transfer, twelve after a change of the input common mode), and counts nothing before the held residue repeats within 0.01 % FS (0.08 mV) against the conversion of the same code before it. It prints ``warmup_cycles``, the conversion after which the residue kept repeating to the end of the warm-up, and fails if the last conversion of either code differs by more. The start-up bench is its own warm-up and prints the same figure over its 56 conversions. Until the battery memory was found the warm-up ran on one code, which hid that memory (below).
 
 The warm-up input has a full-scale residue because a zero residue shows nothing: with the earlier CMFB at tt, fourteen conversions of 0 V repeated within 1 uV from the second one on, while the output common mode rose from 0.533 to 0.577 V. On the circuits of commit 5609660 (before the error amplifier), runs of the warm-up alone repeated after 3 conversions at tt and ss_cold, 4 at ss_hot and 8 at ff_hot (reltol 1e-3, 1 ns), and 9 at ff_hot at reltol 1e-4. The warm-up also showed a memory of the previous conversion: the -0.3 V code centre read -0.72 mV after a 0 V conversion and -2.10 mV after the +0.3975 V warm-up (transfer, tt), about 0.2 % of the input step.
 

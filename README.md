@@ -51,9 +51,9 @@ Each figure names its run:
 | Follower rejection P / N (project rows) | >= 50 dB | 42.3 / 43.9 [a] | 38.8 / 38.4 [a] | 37.8 / 38.5 [a] | 45.9 / 46.0 [a] |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
-The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in run [a]: DRC clean, LVS matched, each cell's own loop with at least 45 deg of margin at every corner, extracted, and the planted layout fault (the OTA's input pair drawn out of its common-centroid order) caught by LVS. The stage's planted fault, a slipped decimal point in the ladder, is caught by the threshold row in the same run.
+The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in run [a]: DRC clean, LVS matched, each cell's own loop with at least 45 deg of margin at every corner, extracted, and the planted layout fault (the OTA's input pair drawn out of its common-centroid order) caught by LVS. The stage's planted fault, a slipped decimal point in the ladder, is caught by the ladder's own row (ladder_taps) in the same run.
 
-The stage now finds its operating point at ss_cold: its decks start the followers' bias loop from its level on the replicas alone (design notes, no operating point at ss_cold). The held-phase fixture of the stability and loop-gain benches still does not find one there. Settling, static gain and supply rejection miss their limits, the output common mode sits up to 27 mV off vcm in the stage at ss_cold and ff_hot, and the drawn followers lose about 3 % of gain against the schematic; the design notes give what is known of each cause.
+@@STATUS@@
 
 ## Use
 
