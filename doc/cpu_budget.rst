@@ -41,3 +41,64 @@ A four-conversion stage deck at tt (inputs +-0.3975 V, operating point included,
 At reltol 1e-5 the merged and Magic's netlists agree within 0.8 uV, and under trap at 1e-4 within 0.2 uV. Trap at reltol 1e-4 reads every residue 17 to 30 uV small, whatever the step, and gear at 1e-4 scatters by up to 20 uV, so settling, gain and the code memory, which compare conversions of one run with each other, run trap at reltol 1e-4 with 1 ns steps. Transfer and start-up, whose limits are far coarser, run gear at reltol 1e-3 with 1 ns steps; transfer's whole run (fourteen warm-up conversions, nine counted, 24 of the edge search) took 373 CPU-s at tt, against 259 under trap at the same tolerance, which read the code centres up to 0.5 mV apart from gear.
 
 Other measured savings: the follower bench with a 1 ns largest step and its noise analysis on the main cells takes 61 to 68 CPU-s against 637 (tt), and the loop-gain bench solves the held loop twice a code instead of three times and runs at tt only, where its rows are judged (471 CPU-s, Magic's netlists).
+
+The full sign-off
+-----------------
+
+``.ci/run`` on a clean clone of commit 3c440d7 with an empty HOME, on 8 cores, took 1,966 s of wall time (33 minutes) and 13,693 CPU-s (228 CPU-minutes) by the shell's own accounting of the whole run: the tests, the drawing and extraction, the three cells' sign-offs, the stage's sign-off and its fault rerun. Each stage bench's runs, read from the first and last file of each run's folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Simulated
+     - Minutes in all
+     - Longest run
+   * - input_cm
+     - 4 corners
+     - two blocks of 12 warm-up conversions, 6 of gain on 75 ns cycles and 6 settling steps
+     - 45.5
+     - 12.1
+   * - startup
+     - 4 corners
+     - a 1 us ramp, then 56 cycles (gear, reltol 1e-3, 1 ns)
+     - 36.3
+     - 9.8
+   * - gain
+     - 4 corners
+     - 14 warm-up conversions, 21 on 75 ns cycles (trap, reltol 1e-4)
+     - 34.7
+     - 9.1
+   * - transfer
+     - 4 corners
+     - 20 warm-up conversions, 9 counted, 24 of the edge search (gear, reltol 1e-3)
+     - 33.7
+     - 8.7
+   * - settling
+     - 4 corners
+     - 14 warm-up conversions, 6 steps, 4 of the code memory
+     - 24.6
+     - 6.4
+   * - thresholds
+     - 4 corners x 10 samples
+     - the sub-ADC alone, seven bisection steps
+     - 24.1
+     - 1.0
+   * - stability
+     - 4 corners
+     - the gate levels by DC sweeps, then ten loops of two AC sweeps each
+     - 16.0
+     - 5.8
+   * - loopgain
+     - tt
+     - fourteen operating points of the held loop and seven of the conventional one
+     - 5.2
+     - 5.2
+   * - noise, follower, cmfb_step, ladder
+     - 4 corners each
+     - .noise, short transients, an operating point
+     - 6.4
+     - 1.2
+
+The three cells' sign-offs (DRC, LVS, extraction and each cell's own loop at four corners) took under a minute each, and the two fault reruns (the OTA's pair order through ``make layout`` and LVS, the ladder slip through the ladder bench at four corners) a few seconds each. The benches sum to 226 minutes, within the 240 that a two-core machine can run in CI's two hours. The longest single run, input_cm at tt, took 12 minutes.

@@ -156,19 +156,19 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI judged none of settling, static gain, supply rejection or start-up, because with every row in CI the settings of the time cost about 1,475 CPU-minutes. Waste: follower and cmfb_step ran without a largest step (50 and 20 ps), each loop-gain code solved the held loop three times, transfer repeated fourteen warm-up conversions in five transients, the ladder fault reran forty threshold runs, gear at reltol 1e-4 where trap costs a quarter less, and Magic's every finger a device.
      - high
      - Every row's bench in signoff/tusra.toml at every corner its rows name. The drawn cells are simulated from merged extracted netlists (``scripts/merge_fingers.tcl``: parallel fingers as m copies, every capacitance and junction area kept), which cut a stage conversion by 43 to 49 %. Stage decks at reltol 1e-4 run trap with 1 ns steps; transfer bisects its six edges in the same transient as its code centres (pauses that set each next input); loop gain solves the held loop twice a code and runs at tt, where its rows are judged; follower and cmfb_step have a 1 ns largest step; gain runs three inputs a code on 75 ns cycles; the ladder fault is caught by a ladder bench of its own (row ladder_taps). psrr stays outside CI (make psrr) until its model record exists.
-     - doc/cpu_budget.rst from the full CI run, with the wall time; signoff/pending holds no row but supply_rejection for its cost.
+     - doc/cpu_budget.rst: the full ``.ci/run`` of commit 3c440d7 took 228 CPU-minutes and 33 minutes on 8 cores; signoff/pending holds no row but supply_rejection for its cost.
    * - K2
      - The followers' gate switches (0.5/0.13 um transmission gates) reset the batteries with a time constant of about 150 ns at ss_cold against 25 ns of tracking, so a code-centre residue depended on the code before it by about 2 mV at tt and 2 to 4 mV at ss_cold.
      - high
      - One device a cell: a 2/0.13 um NMOS in the P follower and an 8/0.13 um PMOS with its n-well on vg in the N follower, drawn beside the battery capacitor (design notes, battery memory). The bias loops steer their output currents to buffered park nodes while the replicas are not tracking, so vgp and vgn hold through charge transfer. Every warm-up alternates the full-scale codes, and settling compares fast and reference conversions that each follow a conversion of the other code.
-     - ``follower`` (rows follower_p_reset and follower_n_reset, each gate within 80 uV of its level 20 ns into tracking); ``settling`` (row code_memory: a 0 V input after +FS and after -FS, within 0.05 % FS) at every corner; ``measure::warmup_cycles`` with a stride of two (tests warmup-5, warmup-6).
+     - ``follower`` (rows follower_p_reset and follower_n_reset, each gate within 80 uV of its level 20 ns into tracking); ``settling`` (row code_memory: a 0 V input after +FS and after -FS, within 0.05 % FS) at every corner; ``measure::warmup_cycles`` with a stride of two (tests warmup-5, warmup-6). In the full run of commit 3c440d7 the gates reset to at most 8.7 uV, and the code memory is 0.025 % FS at tt and 0.105 and 0.058 % FS at ss_cold and ff_hot, open with three attempts (design notes, code memory after the gate-switch fix).
    * - K6
      - A clipped or compressed residue passed function_corners, a lone maximum; stability skipped a differential loop whose gain never reached 0 dB.
      - medium
      - A project row with a minimum on the same figure, and ``measure::loop_margins``, which fails such a loop.
-     - ``transfer`` at every corner (row residue_floor, at least 300 mV); tests loops-1 to loops-5.
+     - ``transfer`` at every corner (row residue_floor, at least 300 mV; 314 to 324 mV in the full run of commit 3c440d7); tests loops-1 to loops-5.
    * - K7
      - The P bias loop's second stable state at ss_cold was hidden by the start-up clamp and the decks' .nodeset, and the held-phase fixture found no operating point there.
      - medium
-     - The stage decks sweep each bias loop opened at its gate, fail unless the amplifier's output current crosses zero exactly once and from charging to discharging, and start the gates at that level; no deck carries a .nodeset. The held-phase fixture finds the same levels by bisection in phase 1 and holds the gates there at DC only.
-     - ``stage::bias_levels`` in every stage transient at every corner (tests of ``stage::crossing``); ``stability`` and row cm_loop_gain at ss_cold.
+     - Measured, the loop has one stable state at every corner and the P amplifier stays in its input range; Newton's search failed, not the circuit (design notes). The stage decks sweep each bias loop opened at its gate, fail unless the amplifier's output current crosses zero exactly once and from charging to discharging, and start the gates at that level; no deck carries a .nodeset. The held-phase fixture finds the same levels by DC sweeps in phase 1 and holds the gates there at DC only.
+     - ``stage::bias_levels`` in every stage transient at every corner (tests of ``stage::crossing``); ``stability`` and row cm_loop_gain print at ss_cold (23.4 deg and 37.4 dB in the full run of commit 3c440d7). The 23.4 deg comes from a phase-2 operating point of the fixture that changes from code to code there, and the stability row stays open.

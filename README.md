@@ -19,41 +19,40 @@ clk --> clock generator --> phi1e, phi1, strobe, phi2, phi2e
 
 ## Results
 
-The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only); the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
+The OTA and both followers are drawn, and every bench of the stage simulates them extracted (capacitance only), from netlists in which their parallel fingers are merged; the other blocks are schematics. The estimated wire loads in tusra_stage stand for the routing between blocks, which is not drawn, so they stay. Every row of the limits is judged in CI at every corner it names, except supply rejection, which is too long for CI on transistors. Every transient figure except start-up (which starts from 0 V) starts from a converged operating point and counts only after a warm-up of alternating full-scale codes whose held residue repeats within 0.01 % FS. Rows that miss are listed, with their reasons, in `signoff/pending`.
 
 Each figure names its run:
 
-- [a] `.ci/run` on a clean clone of commit ef6f285 (2026-12-21), on a machine shared with the runs [b] and [e]; its stage run ended SIGNOFF FAIL, because the transfer bench at ss_cold and ff_hot and the loop-gain bench at tt did not end within their time-outs of 60 and 30 minutes. Those time-outs are now 100 and 60 minutes; no full run has been made since.
-- [b] `signoff sim sweeps/tusra.toml BENCH --corner C`, one run for each bench and corner of `make sweep`, on commits c5bcac2 (settling) and 0d4d9ac (gain, start-up, loop gain; gain at tt on its parent 10cc957, whose gain bench is the same; start-up at tt and ss_hot after their step collapsed at reltol 1e-3 and they ran again at 1e-4).
-- [c] `signoff sim signoff/tusra.toml transfer --corner ss_cold` on commit c5bcac2.
-- [d] `.ci/run` on a clean clone of commit 82cc78c.
-- [e] `make crossings` on commit f0e8158 (design notes, crossings).
-- [f] `make psrr` on the schematic circuits of commit f5f2cf6.
-- [g] `signoff sim signoff/tusra.toml loopgain --corner tt` on commit ef6f285, 22.8 minutes beside other runs.
+- [a] `.ci/run` on a clean clone of commit 3c440d7 with an empty HOME (2026-12-22), 8 cores: exit 0, the three cells SIGNOFF PASS and the stage SIGNOFF OPEN, in 1,966 s of wall time and 228 CPU-minutes (doc/cpu_budget.rst).
+- [b] `signoff sim signoff/tusra.toml cmfb_step --corner C` at each corner on the tree of commit 6c1f8dd, whose bench starts from 0 V; in [a] the same bench fell back to a transient operating point at tt and ss_cold, so [a]'s figures for it do not count.
+- [c] `make psrr` on the schematic circuits of commit f5f2cf6.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Residue error at the code centres | <= 20 mV | 3.8 [a] | | | |
-| Largest residue over 95 % of the range | <= 400 mV | 320 [a] | 319 [c] | 317 [a] | 319 [d] |
-| Feedback factor ratio | >= 1.8 | 1.86 (0.387 against 0.208) [g] | | | |
-| Settling error | <= 0.05 % FS | references 0.043 % FS apart [b] | 0.264 apart [b] | 0.126 apart [b] | 0.062 apart [b] |
-| Static gain error, least squares over five inputs a code | <= 0.5 % | 1.37 [b] | 1.35 [b] | 1.97 [b] | 1.02 [b] |
-| Input noise at 85 C, estimate | <= 170 uVrms | 157 [a] | 153 [a] | 153 [a] | 161 [a] |
-| Supply rejection, ten samples | >= 46 dB | 41.8 to 50.4 [f] | | | |
-| Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 35.5 [a] |
-| Power | <= 6 mW | 2.45 [a] | | | |
-| Phase margin, worst loop | >= 45 deg | 59.9 [a] | not ended in 30 minutes [a]: the held-phase fixture finds no operating point | 63.1 [a] | 59.2 [a] |
-| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 32 [b] | 35 [b] | 43 [b] | 41 [b] |
-| Common-mode loop gain (project row) | >= 20 dB | 50.8 [a] | as phase margin | 46.8 [a] | 47.0 [a] |
-| Common-mode step error (project row) | <= 5 mV | 0.25 [a] | 0.75 [a] | 0.10 [a] | 0.21 [a] |
-| Output common mode at the first counted conversion (project row) | <= 10 mV | 5.3 [a] | 16.9 [c] | 4.3 [a] | 23.6 [d] |
-| Follower gain P / N (project rows) | >= 0.9 | 0.933 / 0.893 [a] | 0.931 / 0.911 [a] | 0.926 / 0.891 [a] | 0.928 / 0.868 [a] |
-| Follower rejection P / N (project rows) | >= 50 dB | 42.3 / 43.9 [a] | 38.8 / 38.4 [a] | 37.8 / 38.5 [a] | 45.9 / 46.0 [a] |
+| Residue error at the code centres | <= 20 mV | 4.71 [a] | | | |
+| Largest residue over 95 % of the range | <= 400 mV, >= 300 (project row) | 321.1 [a] | 317.4 [a] | 314.4 [a] | 324.1 [a] |
+| Feedback factor ratio | >= 1.8 | 2.06 (0.428 against 0.208) [a] | | | |
+| Settling error | <= 0.05 % FS | no figure: references 0.072 % FS apart [a] | 0.036 apart [a] | warm-up not settled [a] | 0.096 apart [a] |
+| Static gain error, least squares over three inputs a code (out of reach) | <= 0.5 % | 1.33 [a] | 1.60 [a] | warm-up not settled [a] | 0.89 [a] |
+| Input noise at 85 C, estimate | <= 170 uVrms | 159.1 [a] | 153.5 [a] | 153.5 [a] | 162.4 [a] |
+| Supply rejection, ten samples | >= 46 dB | 41.8 to 50.4 [c] | | | |
+| Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 36.5 [a] |
+| Power | <= 6 mW | 2.47 [a] | | | |
+| Phase margin, worst loop | >= 45 deg | 61.0 [a] | 23.4 [a] | 63.9 [a] | 60.0 [a] |
+| Start-up cycles after a 1 us ramp, from 0 V | <= 64 | 35 [a] | 37 [a] | 44 [a] | 33 [a] |
+| Code memory, 0 V after +FS and after -FS (project row) | <= 0.05 % FS | 0.025 [a] | 0.105 [a] | warm-up not settled [a] | 0.058 [a] |
+| Follower gate reset 20 ns into tracking, P / N (project rows) | <= 80 uV | 0.01 / 0.15 [a] | 1.14 / 5.71 [a] | 1.06 / 8.71 [a] | 0.01 / 0.02 [a] |
+| Common-mode loop gain (project row) | >= 20 dB | 50.7 [a] | 37.4 [a] | 46.7 [a] | 46.7 [a] |
+| Common-mode step error (project row) | <= 5 mV | 0.33 [b] | 0.81 [b] | 0.03 [b] | 0.28 [b] |
+| Output common mode at the first counted conversion (project row) | <= 10 mV | 0.33 [a] | 24.0 [a] | 0.24 [a] | 17.6 [a] |
+| Follower gain P / N (project rows) | >= 0.9 | 0.959 / 0.910 [a] | 0.954 / 0.927 [a] | 0.949 / 0.906 [a] | 0.957 / 0.886 [a] |
+| Follower rejection P / N (project rows) | >= 50 dB | 42.6 / 51.9 [a] | 39.3 / 48.5 [a] | 38.3 / 43.5 [a] | 47.1 / 53.6 [a] |
+| Ladder taps against their thresholds (project row) | <= 10 mV | 0.46 [a] | 0.54 [a] | 1.05 [a] | 0.47 [a] |
 | Model agreement, logic bench and flow | | not built yet | | | |
 
 The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in run [a]: DRC clean, LVS matched, each cell's own loop with at least 45 deg of margin at every corner, extracted, and the planted layout fault (the OTA's input pair drawn out of its common-centroid order) caught by LVS. The stage's planted fault, a slipped decimal point in the ladder, is caught by the ladder's own row (ladder_taps) in the same run.
 
-@@STATUS@@
+The battery memory that the settling bench used to read as a drift is gone from the followers: each gate is within 9 uV of its level 20 ns into tracking. What is left of the code memory, and the settling references that still disagree, point to a slow settling into the next stage's load (design notes, code memory after the gate-switch fix). At ss_hot the bias loops, which now integrate only while their replicas track, leave a slow tail that fourteen warm-up conversions do not cover, so settling, static gain and the input common-mode benches give no figure there. At ss_cold the held-phase fixture's operating point is fragile and its worst margin reads 23.4 deg. The output common mode sits up to 24 mV off vcm in the stage at ss_cold and ff_hot. The design notes give what is known of each cause.
 
 ## Use
 
