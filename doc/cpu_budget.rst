@@ -102,3 +102,5 @@ The full sign-off
      - 1.2
 
 The three cells' sign-offs (DRC, LVS, extraction and each cell's own loop at four corners) took under a minute each, and the two fault reruns (the OTA's pair order through ``make layout`` and LVS, the ladder slip through the ladder bench at four corners) a few seconds each. The benches sum to 226 minutes, within the 240 that a two-core machine can run in CI's two hours. The longest single run, input_cm at tt, took 12 minutes.
+
+A second ``.ci/run``, on a clean clone of commit 5be64f1, ran the same benches (cmfb_step now from 0 V, a few seconds either way) with the same figures and took 2,065 s and 14,390 CPU-s, 240 CPU-minutes; its benches' folders sum to 238 minutes, 4 to 11 % more a bench than in the first run. So the sign-off sits at its budget with no margin. The next saving is input_cm, whose two warm-ups of twelve conversions cost about a fifth of the whole.

@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - CI judged none of settling, static gain, supply rejection or start-up, because with every row in CI the settings of the time cost about 1,475 CPU-minutes. Waste: follower and cmfb_step ran without a largest step (50 and 20 ps), each loop-gain code solved the held loop three times, transfer repeated fourteen warm-up conversions in five transients, the ladder fault reran forty threshold runs, gear at reltol 1e-4 where trap costs a quarter less, and Magic's every finger a device.
      - high
      - Every row's bench in signoff/tusra.toml at every corner its rows name. The drawn cells are simulated from merged extracted netlists (``scripts/merge_fingers.tcl``: parallel fingers as m copies, every capacitance and junction area kept), which cut a stage conversion by 43 to 49 %. Stage decks at reltol 1e-4 run trap with 1 ns steps; transfer bisects its six edges in the same transient as its code centres (pauses that set each next input); loop gain solves the held loop twice a code and runs at tt, where its rows are judged; follower and cmfb_step have a 1 ns largest step; gain runs three inputs a code on 75 ns cycles; the ladder fault is caught by a ladder bench of its own (row ladder_taps). psrr stays outside CI (make psrr) until its model record exists.
-     - doc/cpu_budget.rst: the full ``.ci/run`` of commit 3c440d7 took 228 CPU-minutes and 33 minutes on 8 cores; signoff/pending holds no row but supply_rejection for its cost.
+     - doc/cpu_budget.rst: the full ``.ci/run`` took 228 CPU-minutes and 33 minutes on 8 cores on commit 3c440d7, and 240 CPU-minutes and 34 minutes on commit 5be64f1 with the same benches, so there is no margin left; signoff/pending holds no row but supply_rejection for its cost.
    * - K2
      - The followers' gate switches (0.5/0.13 um transmission gates) reset the batteries with a time constant of about 150 ns at ss_cold against 25 ns of tracking, so a code-centre residue depended on the code before it by about 2 mV at tt and 2 to 4 mV at ss_cold.
      - high

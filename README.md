@@ -26,6 +26,9 @@ Each figure names its run:
 - [a] `.ci/run` on a clean clone of commit 3c440d7 with an empty HOME (2026-12-22), 8 cores: exit 0, the three cells SIGNOFF PASS and the stage SIGNOFF OPEN, in 1,966 s of wall time and 228 CPU-minutes (doc/cpu_budget.rst).
 - [b] `signoff sim signoff/tusra.toml cmfb_step --corner C` at each corner on the tree of commit 6c1f8dd, whose bench starts from 0 V; in [a] the same bench fell back to a transient operating point at tt and ss_cold, so [a]'s figures for it do not count.
 - [c] `make psrr` on the schematic circuits of commit f5f2cf6.
+- [d] `.ci/run` on a clean clone of commit 5be64f1 with an empty HOME, 8 cores: exit 0, the three cells SIGNOFF PASS and the stage SIGNOFF OPEN, in 2,065 s of wall time and 240 CPU-minutes. Every figure equals [a]'s except the common-mode step, which equals [b]'s within 0.001 mV.
+
+The two full runs simulate the same benches and took 228 and 240 CPU-minutes, so the whole sign-off sits at its budget of 240 with no margin (doc/cpu_budget.rst).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
