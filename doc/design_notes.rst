@@ -256,3 +256,10 @@ The code_memory row reads a 0 V input after a +FS and after a -FS conversion. Wi
 3. Both bias loops' gate capacitors four times larger (about 12 pF), an experiment in a copy that was not adopted: 0.105 % FS at ss_cold, unchanged (+0.539 and -0.301 mV).
 
 The third attempt shows that what is left does not pass through vgp and vgn, which the main followers' gates disturb at each start of tracking. The likelier path is the next stage's load, which the OTA charges in each charge transfer from the residue it held before, so that an incomplete settling shows as a memory of the previous code. That fits the settling bench, whose references disagree at the same corners (the residue's magnitude still falls in a long charge transfer, design review third round, K8). The row stays open in signoff/pending until the output common mode's slow rise is traced.
+
+Benches met on the way
+----------------------
+
+- With an operating point instead of a start from 0 V, the cmfb_step bench's OTA alone found none of its own at tt and ss_cold, and ngspice went on from its transient fallback (CI run of commit 3c440d7). The bench starts from 0 V again (uic), warms up for sixty cycles and gives no figure unless the output common mode repeats within 0.08 mV a cycle before the step; at ss_cold twenty cycles left it moving by 0.27 mV.
+- At ss_hot the held residue still moves by 0.08 to 0.12 mV between conversions of one code after fourteen alternating warm-up conversions, a slow tail of the bias loops now that they integrate only in tracking. Transfer warms up over twenty conversions and repeats after fourteen; settling, gain and input_cm give no figure at ss_hot and stay in signoff/pending, because twenty in each would take the sign-off past its CPU budget.
+- Once, on Magic's unmerged netlists, the transfer deck's time step collapsed at reltol 1e-3 at the start of a tracking phase ("trouble with node vcm"), and the bench ran again at 1e-4 as it is written to; the merged netlists have not shown it in either full run.
