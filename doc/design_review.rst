@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. The third round (K1 to K11) reviewed the drawn stage; the rows here are those it found blocking (K1, K2, K6, K7), and K3 to K5 and K8 to K11 stay open for a later round. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. The third round (K1 to K11) reviewed the drawn stage; the rows here are those it found blocking (K1, K2, K6, K7) and K8, which is not fixed; K3 to K5 and K9 to K11 stay open for a later round. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -172,3 +172,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - medium
      - Measured, the loop has one stable state at every corner and the P amplifier stays in its input range; Newton's search failed, not the circuit (design notes). The stage decks sweep each bias loop opened at its gate, fail unless the amplifier's output current crosses zero exactly once and from charging to discharging, and start the gates at that level; no deck carries a .nodeset. The held-phase fixture finds the same levels by DC sweeps in phase 1 and holds the gates there at DC only.
      - ``stage::bias_levels`` in every stage transient at every corner (tests of ``stage::crossing``); ``stability`` and row cm_loop_gain print at ss_cold (23.4 deg and 37.4 dB in the full run of commit 3c440d7). The 23.4 deg comes from a phase-2 operating point of the fixture that changes from code to code there, and the stability row stays open.
+   * - K8
+     - At ss_cold and ss_hot the virtual grounds' common mode is still recovering when charge transfer ends, and the residue, following it, misses the settling row.
+     - medium
+     - Not fixed yet.
+     - signoff/pending, settling_error.
