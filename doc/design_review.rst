@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. The third round (K1 to K11) reviewed the drawn stage; the rows here are those it found blocking (K1, K2, K6, K7) and K8, which is not fixed; K3 to K5 and K9 to K11 stay open for a later round. Every row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through the plan by hand and reported the faults below, each with a failing case. A second review of the plan added R1 and R2, which are checked against the design as built. The second round on the first transistor stage (G1 to G10) and the review of its repairs (H1 to H5) follow, and L1 was found by the drawn cells' own benches. The third round (K1 to K11) reviewed the drawn stage; the rows here are those it found blocking (K1, K2, K6, K7) and K8, which is not fixed; K3 to K5 and K9 to K11 stay open for a later round. Every fixed row names the bench or run that now covers it. Figures quoted here are the reviewers' hand calculations, not simulation results.
 
 .. list-table::
    :header-rows: 1
@@ -176,4 +176,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - At ss_cold and ss_hot the virtual grounds' common mode is still recovering when charge transfer ends, and the residue, following it, misses the settling row.
      - medium
      - Not fixed yet.
-     - signoff/pending, settling_error.
+     - No bench yet; run [e] of the README.

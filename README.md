@@ -27,6 +27,7 @@ Each figure names its run:
 - [b] `signoff sim signoff/tusra.toml cmfb_step --corner C` at each corner on the tree of commit 6c1f8dd, whose bench starts from 0 V; in [a] the same bench fell back to a transient operating point at tt and ss_cold, so [a]'s figures for it do not count.
 - [c] `make psrr` on the schematic circuits of commit f5f2cf6.
 - [d] `.ci/run` on a clean clone of commit 5be64f1 with an empty HOME, 8 cores: exit 0, the three cells SIGNOFF PASS and the stage SIGNOFF OPEN, in 2,065 s of wall time and 240 CPU-minutes. Every figure equals [a]'s except the common-mode step, which equals [b]'s within 0.001 mV.
+- [e] A held charge transfer outside the project's benches, on the stage with the OTA and both followers extracted and the next-stage load of the ports table: after a full-scale step the clock is held low, and the residue at the end of a normal charge transfer is compared with its settled value later in the same charge transfer. Its verdicts are given in words, since no project bench makes the figures yet.
 
 The two full runs simulate the same benches and took 228 and 240 CPU-minutes, so the whole sign-off sits at its budget of 240 with no margin (doc/cpu_budget.rst).
 
@@ -35,8 +36,8 @@ The two full runs simulate the same benches and took 228 and 240 CPU-minutes, so
 | Residue error at the code centres | <= 20 mV | 4.71 [a] | | | |
 | Largest residue over 95 % of the range | <= 400 mV, >= 300 (project row) | 321.1 [a] | 317.4 [a] | 314.4 [a] | 324.1 [a] |
 | Feedback factor ratio | >= 1.8 | 2.06 (0.428 against 0.208) [a] | | | |
-| Settling error | <= 0.05 % FS | no figure: references 0.072 % FS apart [a] | fails | fails | no figure: references 0.096 % FS apart [a] |
-| Static gain error, least squares over three inputs a code (out of reach) | <= 0.5 % | 1.33 [a] | 1.60 [a] | fails | 0.89 [a] |
+| Settling error | <= 0.05 % FS | no figure: references 0.072 % FS apart [a] | fails [e] | fails [e] | no figure: references 0.096 % FS apart [a] |
+| Static gain error, least squares over three inputs a code (out of reach) | <= 0.5 % | 1.33 [a] | 1.60 [a] | fails [e] | 0.89 [a] |
 | Input noise at 85 C, estimate | <= 170 uVrms | 159.1 [a] | 153.5 [a] | 153.5 [a] | 162.4 [a] |
 | Supply rejection, ten samples | >= 46 dB | 41.8 to 50.4 [c] | | | |
 | Threshold error, 10 samples | <= 50 mV | 28.5 [a] | 43.5 [a] | 27.5 [a] | 36.5 [a] |
@@ -55,7 +56,7 @@ The two full runs simulate the same benches and took 228 and 240 CPU-minutes, so
 
 The drawn cells' own sign-off runs (`signoff/tusra_ota.toml`, `signoff/tusra_follower_p.toml`, `signoff/tusra_follower_n.toml`) end in SIGNOFF PASS in run [a]: DRC clean, LVS matched, each cell's own loop with at least 45 deg of margin at every corner, extracted, and the planted layout fault (the OTA's input pair drawn out of its common-centroid order) caught by LVS. The stage's planted fault, a slipped decimal point in the ladder, is caught by the ladder's own row (ladder_taps) in the same run.
 
-The battery memory that the settling bench used to read as a drift is gone from the followers: each gate is within 9 uV of its level 20 ns into tracking. The stage fails the settling row at ss_cold and ss_hot, where the virtual grounds' common mode is still recovering when charge transfer ends (signoff/pending); at tt and ff_hot the settling bench's references, taken from separate conversions, disagree and it prints no figure. What is left of the code memory points the same way, to a slow settling into the next stage's load (design notes, code memory after the gate-switch fix). At ss_hot the bias loops, which now integrate only while their replicas track, leave a slow tail that fourteen warm-up conversions do not cover, so the settling, static gain and input common-mode benches print no figure there; the stage fails the static gain row at ss_hot as at the other corners. At ss_cold the held-phase fixture's operating point is fragile and its worst margin reads 23.4 deg. The output common mode sits up to 24 mV off vcm in the stage at ss_cold and ff_hot. The design notes give what is known of each cause.
+The battery memory that the settling bench used to read as a drift is gone from the followers: each gate is within 9 uV of its level 20 ns into tracking. At ss_cold and ss_hot the virtual grounds' common mode is still recovering when charge transfer ends [e]; at tt and ff_hot the settling bench's references, taken from separate conversions, disagree and it prints no figure. What is left of the code memory points the same way, to a slow settling into the next stage's load (design notes, code memory after the gate-switch fix). At ss_hot the bias loops, which now integrate only while their replicas track, leave a slow tail that fourteen warm-up conversions do not cover, so the settling, static gain and input common-mode benches print no figure there. At ss_cold the held-phase fixture's operating point is fragile and its worst margin reads 23.4 deg. The output common mode sits up to 24 mV off vcm in the stage at ss_cold and ff_hot. The design notes give what is known of each cause.
 
 ## Use
 
@@ -103,4 +104,4 @@ CI (`.ci/run`) installs Tcl and tcllib, and KLayout's Python module, where they 
 | d0 ... d5 | out | thermometer code, valid in phi2 |
 | phi2e, phi2e_b | out | the next stage's sampling phase |
 
-A full-size next stage, 16 units and six comparator sampling capacitors a side, reset between samples, is a heavier load: with it the stage fails the settling row at every corner.
+A full-size next stage, 16 units and six comparator sampling capacitors a side, reset between samples, is a heavier load: with it the stage fails the settling row at every corner [e].
